@@ -3,7 +3,7 @@
 CONFIG := signoff/ullsift.toml
 PYTHON ?= python3
 
-.PHONY: all test response signoff sim clean
+.PHONY: all test response signoff sim crossings clean trim-range
 
 all:
 	@echo "Ullsift is SPICE and Python; there is nothing to compile."
@@ -19,6 +19,12 @@ sim:
 
 signoff:
 	signoff run $(CONFIG)
+
+trim-range:
+	$(PYTHON) tools/trim_range.py
+
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

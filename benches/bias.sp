@@ -12,9 +12,11 @@ xsink sink_mid sink_gate 0 0 sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=4
 
 xdut ibias vcmi iota icmfb idac vdd_bias 0 bias
 
-* load iota with the OTA tail diode
+* load iota with the OTA's tail reference
+* The replica tail that sets idac mirrors this gate, so the load copies the
+* OTA's own diode.
 viota iota_load iota 0
-xiotaload iota_load iota_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xiotaload iota_load iota_load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * load icmfb with the CMFB diode
 vicmfb icmfb icmfb_load 0

@@ -1,4 +1,4 @@
-clockgen: non-overlap, early lead, phase-2 width and edges
+clockgen: non-overlap, early lead, phase-2 width, edges and skew
 * clk: 10 MHz, 50 % at vdd/2, 1 ns edges, through 50 Ohm. The supply ramps from 0
 * over 20 ns with every node at 0 (uic); clk stays low until 100 ns, so the
 * measured periods (300 to 500 ns) are the third and fourth after the start.
@@ -7,6 +7,7 @@ clockgen: non-overlap, early lead, phase-2 width and edges
 * rising, at vdd/2, both directions, two periods. early_lead: ph1 fall less ph1e
 * fall and ph2 fall less ph2e fall. ph2_width: the shorter of ph2 and ph2e high
 * at vdd/2. edge_max: the slowest 10-90 % edge of the eight outputs, both ways.
+* skew_max: the largest gap at vdd/2 between an output and its complement.
 
 vdd vdd 0 pwl(0 0 20n {vdd})
 vclk clks 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
@@ -52,6 +53,14 @@ meas tran e12 trig v(ph2e) val=$&v10 rise=1 td=295n targ v(ph2e) val=$&v90 rise=
 meas tran e13 trig v(ph2e) val=$&v90 fall=1 td=295n targ v(ph2e) val=$&v10 fall=1 td=295n
 meas tran e14 trig v(ph2eb) val=$&v10 rise=1 td=295n targ v(ph2eb) val=$&v90 rise=1 td=295n
 meas tran e15 trig v(ph2eb) val=$&v90 fall=1 td=295n targ v(ph2eb) val=$&v10 fall=1 td=295n
+meas tran s0 trig v(ph1) val=$&vh rise=1 td=295n targ v(ph1b) val=$&vh fall=1 td=295n
+meas tran s1 trig v(ph1) val=$&vh fall=1 td=295n targ v(ph1b) val=$&vh rise=1 td=295n
+meas tran s2 trig v(ph1e) val=$&vh rise=1 td=295n targ v(ph1eb) val=$&vh fall=1 td=295n
+meas tran s3 trig v(ph1e) val=$&vh fall=1 td=295n targ v(ph1eb) val=$&vh rise=1 td=295n
+meas tran s4 trig v(ph2) val=$&vh rise=1 td=295n targ v(ph2b) val=$&vh fall=1 td=295n
+meas tran s5 trig v(ph2) val=$&vh fall=1 td=295n targ v(ph2b) val=$&vh rise=1 td=295n
+meas tran s6 trig v(ph2e) val=$&vh rise=1 td=295n targ v(ph2eb) val=$&vh fall=1 td=295n
+meas tran s7 trig v(ph2e) val=$&vh fall=1 td=295n targ v(ph2eb) val=$&vh rise=1 td=295n
 let nomin = no_a1
 let nomax = no_a1
 let nomin = (nomin + no_b1 - abs(nomin - no_b1))/2
@@ -78,15 +87,25 @@ let emax = (emax + e12 + abs(emax - e12))/2
 let emax = (emax + e13 + abs(emax - e13))/2
 let emax = (emax + e14 + abs(emax - e14))/2
 let emax = (emax + e15 + abs(emax - e15))/2
+let smax = abs(s0)
+let smax = (smax + abs(s1) + abs(smax - abs(s1)))/2
+let smax = (smax + abs(s2) + abs(smax - abs(s2)))/2
+let smax = (smax + abs(s3) + abs(smax - abs(s3)))/2
+let smax = (smax + abs(s4) + abs(smax - abs(s4)))/2
+let smax = (smax + abs(s5) + abs(smax - abs(s5)))/2
+let smax = (smax + abs(s6) + abs(smax - abs(s6)))/2
+let smax = (smax + abs(s7) + abs(smax - abs(s7)))/2
 let nonoverlap_min_ns = nomin*1e9
 let nonoverlap_max_ns = nomax*1e9
 let early_lead_min_ns = ldmin*1e9
 let ph2_width_ns = wmin*1e9
 let edge_max_ns = emax*1e9
+let skew_max_ns = smax*1e9
 print nonoverlap_min_ns
 print nonoverlap_max_ns
 print early_lead_min_ns
 print ph2_width_ns
 print edge_max_ns
+print skew_max_ns
 .endc
 .end

@@ -1,8 +1,14 @@
 * trimdac testbench
 vdd vdd 0 {vdd}
 
-* feed the reference
-iref vdd idac 2u
+* feed the reference from the bias block
+* The OTA loads iota with its own tail reference, which the replica tail in the
+* bias block mirrors, and its pair gives gm1 for the tracking figure.
+isink ibias 0 10u
+xbias ibias vcmi iota icmfb idac_source vdd 0 bias
+vidac idac_source idac 0
+xota vcmi vcmi first_a first_b second_a second_b vbref vbref iota vdd 0 ota
+xcmfbload icmfb icmfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold the first-stage outputs
 vouta outa 0 0.6
@@ -81,9 +87,11 @@ alter vouta dc = 0.5
 op
 let sink_low = -i(vouta)
 let reference = v(idac)
+let source = i(vidac)
 setplot const
 let low = op1.sink_low
 let idac_v = op1.reference
+let idac_ua = 1e6 * op1.source
 destroy op1
 alter vouta dc = 0.75
 op
@@ -93,6 +101,23 @@ let high = op1.sink_high
 destroy op1
 let compliance_pct = 100 * abs(high - low) / ia[63]
 
+* track idac against the pair's gm over temperature
+* idac/gm1 sets the step at the OTA input, so its change from 27 C is the
+* drift of the correction. The last operating points leave the corner's
+* temperature, so they run after every other figure.
+let ratio = vector(3)
+let point = 0
+foreach temperature -40 27 125
+  option temp = $temperature
+  op
+  let point_ratio = i(vidac) / @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+  setplot const
+  let ratio[point] = op1.point_ratio
+  destroy op1
+  let point = point + 1
+end
+let tracking_pct = 100 * vecmax(abs(ratio / ratio[1] - 1))
+
 if done = 64
   echo step_ua = $&step_ua
   echo dnl_max_lsb = $&dnl_max_lsb
@@ -100,6 +125,10 @@ if done = 64
   echo compliance_pct = $&compliance_pct
   echo full_scale_ua = $&full_scale_ua
   echo idac_v = $&idac_v
+  echo idac_ua = $&idac_ua
+end
+if point = 3
+  echo tracking_pct = $&tracking_pct
 end
 .endc
 .end

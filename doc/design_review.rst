@@ -90,9 +90,13 @@ row names another run.
      - With a fixed trim unit current, the correction drifts by 2.4 mV at the
        filter input over temperature.
      - medium
-     - None yet. The unit current is mirrored from ibias and does not track the
-       input pair's gm, but the drift row is met with 1.69 mV at worst.
-     - trim bench (offset_drift over 30 samples)
+     - idac comes from a replica of the input pair at its current per square,
+       with its gates 16.5 mV apart on a divider of like resistors across the
+       zero-TC diode, so idac is gm x dV and the step at the OTA input holds
+       within 3.2% over -40 to 125 C at every corner.
+     - trimdac bench, row trim_tracking (tracking_pct at most 10%, every
+       corner), trim bench (offset_drift over 30 samples), and the recorded
+       run of ``make trim-range`` (doc/trim_range.md)
    * - S1
      - The confirming transient starts from outputs stored near saturation on
        C2. After 25 updates 0.6 mV of the start remains, so a wrong code reads
@@ -117,3 +121,51 @@ row names another run.
        pm_cm_deg. The rst amplifier's tail is 1 uA.
      - stability bench (pm_cm_deg, rst case) at every corner and at codes 0,
        32 and 63 (105.7 deg worst, ff_cold)
+   * - V1
+     - At ff, 1.62 V, 125 C with passives low the input pair ran at VSD
+       0.144 V against VDSAT 0.229 V, because its VSG falls with temperature
+       while the first-stage outputs sit at the near-zero-TC VGS of the NMOS
+       loads. The DC gain there was -0.383 dB against +/-0.25 dB.
+     - high
+     - LVT first-stage loads and second stage, the pair's bulk at vdd so that
+       body effect lifts the tail most at fast and hot, and a wider tail for
+       room at ss_cold.
+     - ff_hot as a locked corner for every row, and the headroom bench (row
+       headroom, at least 50 mV of VDS - VDSAT over the OTA's and CMFB's
+       saturated devices at codes 0, 32 and 63, every corner), run again at the
+       crossings by ``make crossings`` (doc/crossings.md). The planted fault
+       pair_bulk_on_tail shows that the row catches the old connection.
+   * - V2
+     - The trim drift grows with the code's distance from mid-scale, so a part
+       trimmed near either end of the range would reach 3 to 4.4 mV.
+     - medium
+     - The replica bias of R9.
+     - the recorded run of ``make trim-range`` on parts whose planted offset
+       needs codes 4 and 59 (doc/trim_range.md): 2.96 and 2.95 mV with idac
+       from ibias, 0.33 and 0.35 mV with the replica bias
+   * - P1
+     - The slowest run of the sign-off filled the 30 minutes on a loaded
+       machine, and the fifth corner and the core's own sign-off add to it.
+     - high
+     - The clock generator's internal nodes carry small MIM capacitors that
+       hold their edges near 15 V/ns, each delay drives its resistor straight
+       from the node before it, and the outputs have 0.3 ns edges at ff_cold.
+       This nearly halves the Newton iterations of a transient at ff_cold. In
+       addition the response bench reads its DC levels and tone
+       with the filter's decay fitted out, so it stops at 10 us in place of
+       13 us.
+     - the run times of ``.ci/run`` recorded in the README
+   * - P2
+     - With no layout the core's row cannot be met.
+     - medium
+     - signoff/core.toml lists core with an empty layout key, its stability
+       bench runs the core alone in its phase-1 and phase-2 networks, and the
+       item stability_dm/schematic must hold at every corner.
+     - signoff/core.toml (stability_dm/schematic), pending row
+       core:spec:stability_dm until the layout exists
+   * - P3
+     - Device probes of the headroom bench do not reach an extracted netlist.
+     - high
+     - The headroom bench instantiates the schematic leaves ota, cmfb and
+       trimdac, and never core.
+     - headroom bench

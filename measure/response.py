@@ -4,45 +4,44 @@ import math
 
 import numpy as np
 
-from measure.waveform import MeasureError, held_record, run_folder, tone_amplitude, tone_window
+from measure.waveform import (MeasureError, final_level, held_record, run_folder, tone_amplitude_after_decay,
+                              tone_window)
 
 DC_LEVEL = 0.2
-PLUS_END = 4e-6
-MINUS_END = 7e-6
-LEVEL_WINDOW = 0.5e-6
+PLUS_END = 3e-6
+MINUS_END = 5e-6
+LEVEL_WINDOW = 1e-6
 TONE_FREQUENCY = 500e3
 TONE_PEAK = 0.2
-TONE_START = 9e-6
+TONE_START = 6e-6
 TONE_PERIODS = 2
-RECORD_END = 13e-6
+RECORD_END = 10e-6
 
 
-def mean_level(times, values, end):
-    chosen = values[(times >= end - LEVEL_WINDOW) & (times < end)]
-    if len(chosen) == 0:
-        raise MeasureError(f"no held samples before {end * 1e6:.3f} us")
-    return float(np.mean(chosen))
+def segment_level(times, values, end):
+    chosen = (times >= end - LEVEL_WINDOW) & (times < end)
+    return final_level(times[chosen], values[chosen])
 
 
 # response.txt in the run folder, three columns, from
 #   wrdata response.txt v(outp)-v(outn) v(clk)
-# The differential input is +0.2 V DC from 0 to 4 us, -0.2 V DC from 4 to 7 us and a
-# 500 kHz sine of 0.2 V peak from 7 us on, and the record must reach 13 us. Each DC level
-# is the mean held output over the last 0.5 us of its segment. The tone is read over two
-# periods from 9 us. The first segment is the longer one because the outputs leave rst
-# up to 1.4 V away from their final value.
+# The differential input is +0.2 V DC from 0 to 3 us, -0.2 V DC from 3 to 5 us and a
+# 500 kHz sine of 0.2 V peak from 5 us on, and the record must reach 10 us. Each DC level
+# is fitted over the last 1 us of its segment as a constant plus the filter's own decay,
+# so the segments can end before the step has died away. The tone is read over two
+# periods from 6 us with the same decay fitted out.
 def measure(path):
     times, held = held_record(path, ["out", "clk"], RECORD_END)
     held = held["out"]
 
-    plus = mean_level(times, held, PLUS_END)
-    minus = mean_level(times, held, MINUS_END)
+    plus = segment_level(times, held, PLUS_END)
+    minus = segment_level(times, held, MINUS_END)
     gain = (plus - minus) / (2 * DC_LEVEL)
     if not gain > 0:
         raise MeasureError(f"DC gain is {gain:.4g}, the filter inverts or does not pass DC")
 
     window_times, window = tone_window(times, held, TONE_START, TONE_FREQUENCY, TONE_PERIODS)
-    amplitude = tone_amplitude(window_times, window, TONE_FREQUENCY)
+    amplitude = tone_amplitude_after_decay(window_times, window, TONE_FREQUENCY)
     if not amplitude > 0:
         raise MeasureError("no 500 kHz tone at the output")
     return {

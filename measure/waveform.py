@@ -143,6 +143,25 @@ def tone_amplitude(times, values, frequency):
     return 2 * abs(np.sum((values - np.mean(values)) * phasor)) / len(values)
 
 
+def level_and_error(steps, values, pole):
+    basis = np.column_stack([np.ones_like(steps), pole ** steps])
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(coefficients[0]), float(np.sum((basis @ coefficients - values) ** 2))
+
+
+def final_level(times, values):
+    """Level that held samples settle to, with a first-order decay fitted out.
+
+    The decay's pole is found by a coarse and then a fine scan, so a filter whose pole is
+    off still reads right."""
+    if len(values) < 4:
+        raise MeasureError(f"{len(values)} held samples to fit a level, need at least 4")
+    steps = np.rint((times - times[0]) / CLOCK_PERIOD)
+    coarse = min(np.arange(0.30, 0.951, 0.002), key=lambda pole: level_and_error(steps, values, pole)[1])
+    fine = min(np.arange(coarse - 0.002, coarse + 0.002, 1e-5), key=lambda pole: level_and_error(steps, values, pole)[1])
+    return level_and_error(steps, values, fine)[0]
+
+
 def tone_amplitude_after_decay(times, values, frequency, pole=FILTER_POLE):
     """Peak amplitude at one frequency, with a constant and the filter's own decay fitted out."""
     steps = np.rint((times - times[0]) / CLOCK_PERIOD)

@@ -13,9 +13,28 @@ xrref pgate ibias vss sky130_fd_pr__res_high_po w=0.69 l=45.6 $ 22 kOhm, 0.22 V 
 xpcmfb cmfb_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/5 of the reference
 xpcmfbc icmfb ibias cmfb_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at the same density
 
-* source idac, 2 uA
-xpdac dac_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/5 of the reference
-xpdacc idac ibias dac_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at the same density
+* source idac from a replica of the input pair
+* The replica pair carries the input pair's current density, and its gates sit
+* dV apart near vcmi, so idac = gm x dV. The trim step at the OTA input, a share
+* of idac over gm1, is then a fixed fraction of dV and holds over temperature.
+* At L = 1 um the replica's threshold mismatch moved idac by 21% (sigma), so it
+* keeps the pair's current per square at L = 4 um.
+xgmtail gm_tail iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2/15 of the OTA tail on its gate, 21 uA
+xgma gm_a reference gm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ the pair's current per square, bulk at vdd as in the pair
+xgmb gm_b gm_step gm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ same as xgma, gate dV higher
+
+* subtract the two replica currents
+xnsubref gm_b gm_b vss vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 9 uA, large because its error counts 5 times in idac
+xnsub gm_a gm_b vss vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ same as xnsubref
+xndiff gm_a gm_a vss vss sky130_fd_pr__nfet_01v8 w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2/9 of xnsubref, so both replica drains sit alike
+
+* turn the difference around into idac
+xndac dac_cas gm_a vss vss sky130_fd_pr__nfet_01v8 w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as xndiff
+xndacc dac_gate ncascode dac_cas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps vdd off the mirror
+xpdiode diode_mid dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 uA per square, so ibias suits its cascode
+xpdiodec dac_gate ibias diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at the reference's density
+xpdac dac_mid dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xpdiode
+xpdacc idac ibias dac_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xpdiodec
 
 * feed the NMOS reference
 * The 44 kOhm drop biases the NMOS cascodes in the same way.
@@ -41,7 +60,12 @@ xnztc ztc ztc vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 p
 xrdiv1 ztc tap1 vss sky130_fd_pr__res_high_po w=0.69 l=45.6 $ divider of eight 22 kOhm units, 4.6 uA
 xrdiv2 tap1 tap2 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 xrdiv3 tap2 tap3 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
-xrdiv4 tap3 reference vss sky130_fd_pr__res_high_po w=0.69 l=45.6
+xrdiv4a tap3 step1 vss sky130_fd_pr__res_high_po w=0.69 l=7.6 $ one unit as six like segments
+xrdiv4b step1 step2 vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xrdiv4c step2 step3 vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xrdiv4d step3 step4 vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xrdiv4e step4 gm_step vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xrdiv4f gm_step reference vss sky130_fd_pr__res_high_po w=0.69 l=7.6 $ dV of the replica, 16.5 mV
 xrdiv5 reference tap5 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 xrdiv6 tap5 tap6 vss sky130_fd_pr__res_high_po w=0.69 l=45.6
 xrdiv7 tap6 tap7 vss sky130_fd_pr__res_high_po w=0.69 l=45.6

@@ -2,24 +2,27 @@
 .subckt ota inp inn out1a out1b outp outn vctl vbref iota vdd vss
 
 * tail bias from the bias block's 10 uA sink at iota
-xmref iota iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xmref iota iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.6 ps=30.6
 
-* tail 160 uA, 16 times the reference. No cascode: with the pair's VSG near 0.8 V at
-* ss cold only about 0.35 V is left below vdd. W/L = 80 keeps VDSAT near 0.2 V there,
-* because at W/L = 40 the tail's drain conductance let the input common mode reach
-* the output through C2 with a loop gain above 1 in phase 1
-xmtail tail iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 ad=46.4 as=46.4 pd=320.6 ps=320.6
+* tail 160 uA, 16 times the reference. No cascode: with the pair's VSG near 0.9 V at
+* ss cold only about 0.26 V is left below vdd. W/L = 120 keeps VDSAT near 0.17 V there.
+* At W/L = 40 the tail's drain conductance let the input common mode reach the output
+* through C2 with a loop gain above 1 in phase 1.
+xmtail tail iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
-* input pair, lvt, bulk on the tail: near weak inversion VSG stays under 0.8 V at ss cold,
-* so the tail keeps its saturation with vcmi at 0.45 V and vdd at 1.62 V.
-* L = 1 um doubles the first-stage gain and brings the pair's sigma under 1 mV
-xm1 out1a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
-xm2 out1b inn tail tail sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+* input pair, lvt. The bulk goes to vdd so that body effect lifts the tail most where
+* the pair's VSG is smallest: about 0.12 V at ff hot, where the tail would otherwise
+* fall toward the first-stage outputs, and 0.05 V at ss cold, where the tail has the
+* least room below vdd. L = 1 um doubles the first-stage gain and brings the pair's
+* sigma under 1 mV.
+xm1 out1a inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xm2 out1b inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * first-stage loads, diode-connected for common mode through the resistive sense
-* and current sources for the differential signal
-xm3 out1a vcm1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xm4 out1b vcm1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* and current sources for the differential signal. LVT keeps the first-stage outputs
+* about 0.11 V lower, below the pair's drains at every corner.
+xm3 out1a vcm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xm4 out1b vcm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xr1 out1a vcm1 vss sky130_fd_pr__res_high_po w=0.35 l=215
 xr2 out1b vcm1 vss sky130_fd_pr__res_high_po w=0.35 l=215
 * bypass the sense above a few MHz, where the load gates would otherwise add a pole
@@ -27,9 +30,9 @@ xr2 out1b vcm1 vss sky130_fd_pr__res_high_po w=0.35 l=215
 xcb1 vcm1 out1a sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcb2 vcm1 out1b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* second stage, six times the load: about 450 uA and 4.5 mS a side
-xm6a outp out1a vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
-xm6b outn out1b vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+* second stage, six times the load and of its type: about 450 uA and 4.5 mS a side
+xm6a outp out1a vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
+xm6b outn out1b vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.6 ps=240.6
 * current sources under common-mode control, lvt to keep the control node near
 * 1 V and VSD near 0.25 V at 450 uA
 xm7a outp vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
@@ -43,6 +46,6 @@ xcca za outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * second-stage replica at 1/12 scale; its PMOS gate is the CMFB reference
-xm6r vbref vcm1  vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xm6r vbref vcm1  vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xm7r vbref vbref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
 .ends ota

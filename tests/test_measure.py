@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from measure import psrr, response, settling
-from measure.waveform import FILTER_POLE, MeasureError, held_record, tone_amplitude, tone_window
+from measure.waveform import FILTER_POLE, MeasureError, final_level, held_record, tone_amplitude, tone_window
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -92,9 +92,23 @@ def test_response_known_filter(tmp_path, gain, pole):
     figures = response.measure(tmp_path / "response.txt")
     print(figures, expected_gain_db(pole))
 
-    # Allow for the -0.2 V level, read 25 to 30 updates after its step, being 0.002 dB short
-    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.005)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.001)
     assert figures["gain_500k_db"] == pytest.approx(expected_gain_db(pole), abs=0.01)
+
+
+@pytest.mark.parametrize("level, start", [(0.2, 0.6), (-0.3, -1.4)])
+def test_final_level_of_a_decay(level, start):
+    times = 1e-6 + PERIOD * np.arange(10)
+    values = level + (start - level) * FILTER_POLE ** np.arange(10)
+    assert final_level(times, values) == pytest.approx(level, abs=1e-5)
+
+    # A plain mean of the same samples is far off
+    assert abs(np.mean(values) - level) > 0.01
+
+
+def test_final_level_refuses_short_window():
+    with pytest.raises(MeasureError, match="need at least 4"):
+        final_level(np.array([0.0, PERIOD, 2 * PERIOD]), np.array([0.1, 0.1, 0.1]))
 
 
 def test_response_3db_point():

@@ -15,7 +15,9 @@ VCM = 0.9
 CM_LIMIT = 0.1
 POLE = FILTER_POLE
 DC_GAIN = 1.0
-FILTER_STEP = 0.6e-3
+
+# Step at the filter input at tt, from the range-end runs of make trim-range
+FILTER_STEP = 0.52e-3
 
 # A second run of the same deck must repeat its reading, or the mismatch draw moved.
 REPEAT_TOLERANCE = 1e-6

@@ -24,7 +24,7 @@ Each side samples its input on C1 in phase 1 and moves the charge onto its own s
 
 The DC gain is C1/C3 = 1 and the pole is p = C2/(C2 + C3) = 11/15, which puts -3.03 dB at 500 kHz. The unit capacitor is a 0.25 pF cap_mim_m3_1, with C1 = C3 = 4 units and C2 = 11 units on each side. The summing nodes and every reference plate sit at vcmi (about 0.45 V), where an NMOS transmission gate conducts at every corner, and the switches that pass signal levels (S1b, S7b and the CMFB's output and vcm switches) have bootstrapped gates.
 
-The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS input pair runs at 160 uA, its first-stage loads are diode-connected for common mode through a resistive sense, and its NMOS second stage runs at about 450 uA a side. A switched-capacitor CMFB drives the second-stage PMOS sources against a replica of the second stage. While rst is high the summing nodes are tied to vcmi and a resistive sense with a small amplifier holds the output common mode at vcm, so the OTA compares its own offset open loop for the trim search.
+The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS input pair runs at 160 uA with its bulk at vdd, its LVT NMOS first-stage loads are diode-connected for common mode through a resistive sense, and its LVT NMOS second stage runs at about 450 uA a side. The bulk at vdd lifts the tail by body effect most at fast and hot, where the pair's VSG is smallest, so the pair stays saturated at every corner. A switched-capacitor CMFB drives the second-stage PMOS sources against a replica of the second stage. While rst is high the summing nodes are tied to vcmi and a resistive sense with a small amplifier holds the output common mode at vcm, so the OTA compares its own offset open loop for the trim search. The trim DAC's reference current comes from a replica of the input pair whose gates sit 16.5 mV apart, so the trim step at the OTA input is a fixed fraction of that voltage and holds over temperature.
 
 ## Results
 
@@ -68,11 +68,12 @@ The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, tgate |
-| benches/ | ngspice decks, one a bench |
+| benches/ | ngspice decks, one a bench, and the crossings' configuration |
 | measure/ | post-processing of the transient benches (held samples, DFT, settling) |
 | trim/ | the production trim procedure, also run as the trim bench |
-| signoff/ | the sign-off configuration, its locked limits and the list of open items (signoff/pending) |
-| tests/ | pytest tests of the measurements and the trim procedure |
+| signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
+| tests/ | pytest tests of the measurements and the trim procedure, and in tests/cases/ their inputs and the planted patches |
+| tools/ | the scripts behind `make crossings` and `make trim-range` |
 | doc/ | design review table and design failures |
 
 ## Running it
@@ -87,8 +88,15 @@ Run the tests:
 
     make test
 
-`make signoff` runs the whole sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. CI (`.ci/run`) installs the Python packages, runs the tests and then the whole sign-off.
+`make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. The core (OTA, CMFB and trim DAC) has its own sign-off, `signoff run signoff/core.toml`, whose stability bench runs the core alone in its phase-1 and phase-2 networks. CI (`.ci/run`) installs the Python packages, runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any.
+
+Two longer runs are kept out of CI and their results are recorded in doc/:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | the block benches, the headroom bench and the settling bench at six crossings of process, supply, temperature and passives (about 11 minutes) | doc/crossings.md, generated |
+| `make trim-range` | the trim procedure on two copies whose OTA carries a planted offset that needs codes near 4 and 59 | doc/trim_range.md |
 
 ## Trim procedure
 
-With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.7 us (1.5 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C, and stopping at 1.7 us rather than 2.5 us moved the offsets by less than 0.03 mV (records of an earlier sign-off run, cut short and read again). The code is moved by the measured offset over the 0.6 mV step, and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure.
+With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.7 us (1.5 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C, and stopping at 1.7 us rather than 2.5 us moved the offsets by less than 0.03 mV (records of an earlier sign-off run, cut short and read again). The code is moved by the measured offset over the 0.52 mV step, and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure.

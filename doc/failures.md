@@ -21,7 +21,7 @@ With a 4 uA tail, the rst amplifier's gm (about 40 uS) was comparable to the sen
 An 8/0.15 um NMOS gate measured 308 Ohm at 0.5 V at ss_hot, which is worse than ss_cold because mobility falls with temperature. The NMOS went to 10/0.15 um, 246 Ohm at ss_hot.
 
 ## Non-overlap spread of a gate chain
-A plain inverter delay chain spread about 2 to 1 between ss_hot and ff_cold, the whole width of the 1.5 to 3 ns window. Resistor-capacitor delays read by a high-threshold inverter spread 1.49 to 1, and give 1.71 to 2.55 ns.
+A plain inverter delay chain spread about 2 to 1 between ss_hot and ff_cold, the whole width of the 1.5 to 3 ns window. Resistor-capacitor delays read by a high-threshold inverter spread 1.49 to 1, and gave 1.71 to 2.55 ns over the first four corners. The rebuilt clock generator (see below) gives 1.75 to 2.74 ns over the five corners and the six crossings.
 
 ## Start-up read on the continuous outputs
 The first start-up bench took the last time either output left a 20 mV band. The C3 reset step in every phase 2 leaves that band for a few nanoseconds, so the outputs never settled. The outputs are now read as held samples at the end of phase 1, where the ADC reads them.
@@ -60,4 +60,19 @@ In the first full sign-off run, the phase-1 common-mode loop at ss_cold read -19
 Run at codes 0 and 63 with the rst-state hold level of the control node, the clocked cases found no crossover, because the rst state saturates the outputs differentially at those codes and its control level is wrong for the clocked networks. With the summing nodes left on their DC paths for the hold, the phase-2 differential loop at code 0 still started at +36 degrees, because the untrimmed 7 mV imbalance of the first stage coupled the differential injection into the common mode. A transient kick of that network settled without ringing (scratch run at ss_cold). The bench now applies the input offset that each code trims, found from two operating points, so the first stage is balanced as in a trimmed part.
 
 ## Sign-off run timed out at ff_cold
-The first whole sign-off run of .ci/run on an 8-core machine of this kind (commit 3d1eca1) took 89 minutes and failed: the response bench at ff_cold had not finished after the 30 minutes a run may take. A 1.5 us slice of that run needed 9.4 Newton iterations a time point, and 15% of its time points were rejected; the trim transient at tt and 27 C needs 4.7. With ideal phases in place of the clock generator, the same slice needed 3.4 times fewer iterations, and the clock generator alone at ff_cold needs 7.9 iterations a point on its edges against 3.4 at tt. No node of the clock generator toggles more than twice a cycle (clock generator alone at ff_cold, 300 to 500 ns); the fast, high-gain inverters at ff and -40 C are simply hard for Newton. None of reltol, abstol, vntol, chgtol, trtol, gmin, itl4 or gear integration changed that (scratch runs of the clock generator alone). Every run now uses the KLU solver, the response bench caps its step at 2 ns in place of 0.5 ns (it reads only held samples), and the response and PSRR benches may run for 50 minutes. The response bench at tt (make response, run alone on the same machine before and after) went from 8.7 to 4.6 minutes, with -0.028 dB DC gain and -3.0238 dB at 500 kHz against -0.029 and -3.0235 before. The clock generator's delay stages remain the cost to cut. ngspice's noise analysis refuses to run under KLU, which voided the noise figure in the next run, so the noise bench switches back to the default solver for itself. The whole run of .ci/run on commit 1afc41b then took 69 minutes and ended SIGNOFF OPEN, still over the 30 minutes it should take.
+The first whole sign-off run of .ci/run on an 8-core machine of this kind (commit 3d1eca1) took 89 minutes and failed: the response bench at ff_cold had not finished after the 30 minutes a run may take. A 1.5 us slice of that run needed 9.4 Newton iterations a time point, and 15% of its time points were rejected; the trim transient at tt and 27 C needs 4.7. With ideal phases in place of the clock generator, the same slice needed 3.4 times fewer iterations, and the clock generator alone at ff_cold needs 7.9 iterations a point on its edges against 3.4 at tt. No node of the clock generator toggles more than twice a cycle (clock generator alone at ff_cold, 300 to 500 ns); the fast, high-gain inverters at ff and -40 C are simply hard for Newton. None of reltol, abstol, vntol, chgtol, trtol, gmin, itl4 or gear integration changed that (scratch runs of the clock generator alone). Every run now uses the KLU solver, the response bench caps its step at 2 ns in place of 0.5 ns (it reads only held samples), and the response and PSRR benches may run for 50 minutes. The response bench at tt (make response, run alone on the same machine before and after) went from 8.7 to 4.6 minutes, with -0.028 dB DC gain and -3.0238 dB at 500 kHz against -0.029 and -3.0235 before. The clock generator remained the cost to cut (next entries). ngspice's noise analysis refuses to run under KLU, which voided the noise figure in the next run, so the noise bench switches back to the default solver for itself. The whole run of .ci/run on commit 1afc41b then took 69 minutes and ended SIGNOFF OPEN, still over the 30 minutes it should take.
+
+## Input pair out of saturation at ff, 1.62 V, 125 C
+At the fifth corner, ff_hot, the whole filter's DC gain was -0.383 dB against the +/-0.25 dB of the corner row, the settling error 0.055% and the worst of 5 mismatch samples rejected the supply ripple by only 49.0 dB. The headroom bench showed the input pair at VSD 0.144 V against VDSAT 0.229 V there (-84 mV of margin at code 32). The pair's VSG falls steeply with temperature, because the pair runs near weak inversion, while the first-stage outputs sit at the VGS of the NMOS loads, which run near their zero-temperature-coefficient point and hardly move. The tail, at vcmi + VSG, therefore fell onto the first-stage outputs at fast and hot. Three changes were tried one at a time on the headroom bench. LVT loads and second stage alone lowered the first-stage outputs by about 0.11 V and left 42 mV at ff_hot. Loads and second stage 1.5 times wider on top of that gave 72 mV at ff_hot but more gate capacitance on the first-stage outputs. The pair's bulk at vdd, in place of the tail, lifted the tail by body effect by about 0.12 V at ff_hot and 0.05 V at ss_cold, where the tail has the least room. The circuit now has LVT loads and second stage, the pair's bulk at vdd, and a tail of 240/2 um (reference 15/2 um) that lowers its VDSAT at ss_cold to make room for the body effect. The smallest margin is 79 mV (tail, ss_cold), the DC gain at ff_hot is -0.039 dB, the settling error 0.0018%, and the worst of 5 mismatch samples rejects the ripple by 69.7 dB at ff_hot and 62.7 dB at tt (headroom, response, settling and psrr benches, single-corner runs on the schematic).
+
+## Clock generator edges at ff_cold
+With KLU in place, the transient benches still needed about twice the Newton iterations at ff_cold that they needed at tt. The clock generator's internal nodes carried only 1 to 2 fF of wire and swung at 30 to 55 V/ns at ff_cold. In the settling bench they raised the iterations on every clock edge to 11 or 12 a time point, against 3.6 with ideal phases, and the outputs' 70 ps edges added a little more. Neither a linear delay capacitor nor another reader threshold helped, and slower output drivers alone helped only a little. A 22 fF MIM capacitor on every core node and 34 fF on every pre-driver output now hold the internal edges near 15 V/ns. The delay resistors are driven straight from the node before them, which removes two inverters from each phase family. The output drivers were resized for 0.3 ns edges at ff_cold and 0.8 ns at ss_hot. The 5 us settling deck at ff_cold went from 212,522 to 114,013 iterations and from 234 to 135 s of CPU, while tt stayed near 84,000 (settling deck on a frozen copy of the netlist, run by hand side by side). The non-overlap is 1.75 to 2.74 ns over the five corners and six crossings (clockgen bench), and the settling error is 0.0039% at ff_cold.
+
+## Trim drift at the ends of the range
+In the first run of `make trim-range`, parts whose planted offset needs codes 4 and 59 drifted by 2.96 and 2.95 mV, only 0.04 mV under the limit, and codes 0 and 63 would reach about 3.3 mV. idac was mirrored from the fixed ibias, while gm1 fell 15% by 125 C, rose 18% at -40 C and moved by about 2.7% with vdd through the pair's bulk. idac now comes from a replica of the input pair with its gates 16.5 mV apart, so the step is a fixed fraction of that voltage. The second run drifted by 0.33 and 0.35 mV (doc/trim_range.md).
+
+## Replica pair mismatch at L = 1 um
+The first replica, two 15/1 um devices, gave idac a sigma of 21% over 30 samples (trimdac bench, scratch run), because about 2.3 mV of threshold mismatch stood against 16.5 mV of dV. The replica keeps the pair's current per square at L = 4 um, and the subtracting and output mirrors are larger. The sigma is now 5.7%, and the correction still holds within 3.5% over temperature.
+
+## Planted offset outside the trim range
+A planted offset of 8.25 mV, sized from the planned 0.3 mV step, put the nominal part outside the trim range (trim bench, no sign change between codes 0 and 1). With the current OTA the step is 0.26 mV at the OTA input, so the range-end patches plant 7.2 mV, which ends at codes 4 and 59.

@@ -1,0 +1,45 @@
+# Trim range
+
+The trim DAC steers 63 units of idac/16 between the two first-stage outputs, so each code moves the OTA's input offset by a share of idac over gm1, the transconductance of one input device. The bias block makes idac with a replica of the input pair: two pfet_01v8_lvt devices at the pair's current per square, with bulk at vdd, fed by a copy of the OTA tail on its own gate. Their gates sit 16.5 mV apart near vcmi, taken from one divider unit split into six like segments, and an NMOS mirror subtracts one drain current from the other. idac is then gm x dV, and the step at the OTA input is a fixed fraction of dV, which holds over temperature and supply. At tt the step is 0.26 mV at the OTA input and 0.52 mV at the filter input.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| idac (uA) | 1.97 | 1.70 | 2.30 | 2.31 | 1.60 |
+| idac/gm1 change from 27 C over -40 to 125 C (%) | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
+| Worst DAC step (LSB) | 0.0008 | 0.0030 | 0.0016 | 0.0004 | 0.0022 |
+| vcmi (V) | 0.448 | 0.468 | 0.470 | 0.431 | 0.426 |
+| vcmi 40 ns after a dump (mV) | 0.07 | 0.18 | 0.03 | 0.43 | 0.29 |
+
+idac varies over the corners because gm1 does. Note that idac also follows vdd on purpose (the bias bench's idac_dvdd_pct is 4.6 to 8.7% from 1.62 to 1.98 V), because gm1 of the pair, whose bulk is at vdd, moves with it. Over 30 mismatch samples at tt (trimdac bench) idac is 1.97 uA with a sigma of 0.11 uA, the worst step is 0.14 LSB, and idac/gm1 changes by at most 1.8%. The tracking figure comes from the trimdac bench (tracking_pct), which drives the DAC from the bias block and reads gm1 from an OTA at -40, 27 and 125 C.
+
+## Running the range check
+
+The trim search has to reach both ends of the range for the drift limit of 3 mV to hold for every part. Run it with:
+
+    make trim-range
+
+The target copies the work tree (without .git and build) into build/trim_range/low and build/trim_range/high, and applies tests/cases/trim_range_low.patch or tests/cases/trim_range_high.patch to each copy. Each patch is a deliberate test bug that puts +7.2 or -7.2 mV in series with the OTA's inp input of that copy only, which is 27.6 steps from mid-scale. The target then runs the nominal trim bench at tt in both copies side by side:
+
+    signoff sim signoff/ullsift.toml trim --corner tt --samples 0 -j 1 --out build/trim_range/END/build/trim
+
+It prints code, offset_mv and drift_mv for each end, and exits with an error if either drift is over 3 mV.
+
+The trim range is given at the filter input, whose DC gain is 1 and whose offset is twice the OTA's input offset. Each end's kept offset is the native offset, plus twice the planted offset, plus the step times the code's distance from 31.5. The difference between the two ends removes the native offset and gives the step, and the range is 63 steps. The signed offsets are read from the trim bench's progress lines (command.log).
+
+## Results
+
+Both runs were made on commit e3cf303 with the work tree's uncommitted changes, which include the same edits of spice/ota.spice in both runs (input pair with bulk at vdd, LVT first-stage loads and second stage, 240 um tail). The first run used the committed spice/bias.spice, where idac is mirrored from ibias. The second run used the replica bias described above.
+
+| Run | End | Planted at the OTA input | Code | offset_mv | drift_mv | Drift |
+|---|---|---|---|---|---|---|
+| idac from ibias | low | +7.2 mV | 4 | 0.0631 | 2.9594 | met |
+| idac from ibias | high | -7.2 mV | 59 | 0.0776 | 2.9509 | met |
+| replica bias | low | +7.2 mV | 4 | 0.1993 | 0.3265 | met |
+| replica bias | high | -7.2 mV | 59 | 0.2138 | 0.3504 | met |
+
+| Run | Step at the filter input | Trim range at the filter input |
+|---|---|---|
+| idac from ibias | 0.521 mV | 32.83 mV (+/-16.41 mV) |
+| replica bias | 0.516 mV | 32.52 mV (+/-16.26 mV) |
+
+In the first run the ends met the limit by only 0.04 mV. The offsets at the kept code moved from +1.91 mV (-40 C, 1.62 V) to -2.96 mV (125 C, 1.62 V) at code 4, because the correction grew with the fall of gm1 while idac stayed fixed. Codes 0 and 63 lie four steps further out, where the same error grows in proportion to about 3.3 mV. In the second run the largest offset at either end is 0.35 mV, at -40 C and 1.62 V.
