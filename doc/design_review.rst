@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who saw only the
 specification and the plan. Each finding below was worked as a concrete case at
 the worst corner. The table gives the failing case, its severity, the fix in this
 design and the bench or test that covers it. Figures quoted here are from the
-schematic, in the whole sign-off run of ``.ci/run`` on commit 1afc41b, unless a
+schematic, in the whole sign-off run of ``.ci/run`` on commit 9f76cca, unless a
 row names another run.
 
 .. list-table::
@@ -44,9 +44,9 @@ row names another run.
        resistive sense. The trim DAC steers each unit between the two sides, so
        its total current is constant.
      - trimdac bench (total_spread_pct), trim bench (cm_code0_mv and
-       cm_code63_mv, at most 19 mV from vcm over 30 samples), stability bench at
-       codes 0, 32 and 63 with the input offset that each code trims (66.7 deg
-       differential and 105.7 deg common mode at worst)
+       cm_code63_mv, at most 25 mV from vcm over 30 samples), stability bench at
+       codes 0, 32 and 63 with the input offset that each code trims (65.3 deg
+       differential and 105.5 deg common mode at worst)
    * - R4
      - In rst the remaining common-mode path is positive and the DC solution
        sits at the rails, so the trim search reads noise.
@@ -62,15 +62,15 @@ row names another run.
      - high
      - 0.3 mV OTA step, a clocked confirming transient that moves the code by
        the measured offset, and the better of two neighbouring codes is kept.
-     - trim bench (offset_trimmed, 0.302 mV worst over 30 samples),
+     - trim bench (offset_trimmed, 0.266 mV worst over 30 samples),
        tests/test_trim.py (planted offset, sign-swapped and garbled readings)
    * - R6
      - At 60 degrees and beta x GBW of 35 MHz an update takes 42 to 44 ns.
      - high
      - Miller capacitor of 1.5 pF for beta x GBW near 35 to 55 MHz over the
        corners, about 75 degrees in phase 2.
-     - settling bench at every corner (0.0051% worst, ss_hot), stability bench
-       (pm_dm_deg, 66.7 deg worst, ff_cold)
+     - settling bench at every corner (0.0050% worst, ff_hot), stability bench
+       (pm_dm_deg, 65.3 deg worst, ff_hot)
    * - R7
      - The second update after a full-scale step must land within 0.1% of
        -60 mV, which is 0.019% of its 313 mV move.
@@ -85,7 +85,7 @@ row names another run.
        charge.
      - rows function_input_cm and gain_500k_input_cm of the project's own
        configuration, the response bench at ss_cold with the input common mode
-       at 0.8 and 1.0 V (-0.019 dB at DC and -3.026 dB at 500 kHz at worst)
+       at 0.8 and 1.0 V (-0.019 dB at DC and -3.028 dB at 500 kHz at worst)
    * - R9
      - With a fixed trim unit current, the correction drifts by 2.4 mV at the
        filter input over temperature.
@@ -120,7 +120,7 @@ row names another run.
      - The rst configuration is a case of the stability bench and part of
        pm_cm_deg. The rst amplifier's tail is 1 uA.
      - stability bench (pm_cm_deg, rst case) at every corner and at codes 0,
-       32 and 63 (105.7 deg worst, ff_cold)
+       32 and 63 (105.5 deg worst, ff_hot)
    * - V1
      - At ff, 1.62 V, 125 C with passives low the input pair ran at VSD
        0.144 V against VDSAT 0.229 V, because its VSG falls with temperature

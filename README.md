@@ -28,27 +28,35 @@ The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS in
 
 ## Results
 
-Every figure below is from the schematic, with no layout drawn or extracted yet. They come from one run of `.ci/run` (the whole `signoff run signoff/ullsift.toml`) on commit 1afc41b, in a fresh clone with an empty HOME, which took 69 minutes on 8 cores; the response bench at ff_cold alone ran for 28 of them. Each row is the worst over the tt, ss_hot, ss_cold and ff_cold corners unless it names a corner or mismatch samples.
+Every figure below is from the schematic, with no layout drawn or extracted yet. They come from one run of `.ci/run` on commit 9f76cca, in a fresh clone with an empty HOME on an idle 8-core machine, which took 23.5 minutes (the whole filter's sign-off 22.7 minutes, the core's 22 s). Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | -3.027 | -3.026 | -3.028 | -3.028 | -3.024 |
+| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | -0.020 | -0.025 | -0.019 | -0.017 | -0.038 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | 0.0023 | 0.0022 | 0.0025 | 0.0041 | 0.0050 |
+| Supply rejection at 250 kHz (dB) | at least 46 | 83.2 | 84.9 | 83.8 | 91.5 | 84.8 |
+| Differential loop phase margin (deg) | at least 60 | 70.3 | 72.4 | 80.1 | 66.8 | 65.3 |
+| Same, core alone (signoff/core.toml) | at least 60 | 70.0 | 73.3 | 80.1 | 67.4 | 65.1 |
+| Common-mode loop phase margin (deg) | at least 45 | 109.4 | 113.0 | 115.5 | 106.4 | 105.5 |
+| Start-up to within 20 mV (us) | at most 5 | 0.12 | 0.42 | 4.72 | 0.92 | 0.02 |
+| Smallest saturation margin, OTA and CMFB (mV) | at least 50 | 358 | 230 | 83 | 472 | 128 |
+| Trim correction drift over temperature (%) | at most 10 | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
 
 | Figure | Limit | Result | Where |
 |---|---|---|---|
-| DC gain (function_typical) | -0.1 to 0.1 dB | -0.028 dB | tt |
-| DC gain (function_corners) | -0.25 to 0.25 dB | -0.048 dB | ss_hot |
-| Gain at 500 kHz relative to DC | -3.35 to -2.65 dB | -3.020 to -3.025 dB | all corners |
-| DC gain, input common mode 0.8 and 1.0 V (own row) | -0.25 to 0.25 dB | -0.019 dB | ss_cold |
-| Settling error 40 ns into phase 2 | at most 0.1% | 0.0051% | ss_hot |
-| Offset after trim | at most 0.5 mV | 0.302 mV | tt, worst of 30 samples |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | 1.69 mV | tt, worst of 30 samples |
-| Supply rejection at 250 kHz | at least 46 dB | 82.5 dB | ss_cold |
-| Supply rejection, mismatch | at least 46 dB | 59.6 dB | tt, worst of 5 samples |
-| Power | at most 3 mW | 2.26 mW | tt |
-| Differential loop phase margin | at least 60 deg | 66.7 deg | ff_cold, phase 2, code 63 |
-| Common-mode loop phase margin | at least 45 deg | 105.7 deg | ff_cold, rst state |
-| Start-up to within 20 mV | at most 5 us | 3.02 us | ss_cold |
-| Input-referred noise (stretch) | at most 150 uV | 319 uV, unmet | tt |
+| Offset after trim | at most 0.5 mV | 0.266 mV | tt, worst of 30 samples (codes 18 to 54) |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | 0.487 mV | tt, worst of 30 samples |
+| Supply rejection, mismatch | at least 46 dB | 51.1 dB | tt, worst of 5 samples |
+| Power | at most 3 mW | 2.32 mW | tt |
+| DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | -0.019 dB | ss_cold |
+| Trim DAC worst step, mismatch | at most 0.25 LSB | 0.140 LSB | tt, worst of 30 samples |
+| Input-referred noise (stretch) | at most 150 uV | 274 uV, unmet | tt, estimate |
 | SFDR on the model (stretch) | at least 70 dB | not measured, no model yet | |
 
-The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate (OTA 313 uV, kT/C 62 uV). The model, the control logic, its flow run, the layout and the planted faults are not built yet, so their rows are open. signoff/pending lists every open row with its reason.
+The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. Two margins are thin. The outputs' common mode settles 18.5 mV below vcm at ss_cold and 15.0 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.72 us of the 5 us allowed. The worst mismatch sample rejects the supply ripple by 51.1 dB, against 62.7 dB before the trim reference became a replica of the input pair (a single-bench run at tt on the earlier bias), which is above the 46 dB limit but below the 56 dB design target.
+
+The same benches were run at six crossings of process, supply, temperature and passives by `make crossings`, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.5 mV at the filter input (doc/trim_range.md). The model, the control logic, its flow run and the layout are not built yet, so their rows are open. signoff/pending lists every open row with its reason.
 
 ## Pins
 

@@ -33,10 +33,10 @@ Each entry is the row's figure at that crossing and its verdict. A run that did 
 | vcmi_recovery | bias.vcmi_recover_mv | at most 10 mV | 0.05985 met | 0.38077 met | 0.234375 met | 0.526415 met | 0.0837 met | 0.12652 met |
 | trim_dnl | trimdac.dnl_max_lsb | at most 0.25 LSB | 0.00157092 met | 0.000405879 met | 0.0010984 met | 0.00189646 met | 0.00114755 met | 0.00183062 met |
 | trim_tracking | trimdac.tracking_pct | at most 10 % | 0.891557 met | 2.01287 met | 0.705176 met | 0.41033 met | 6.82924 met | 3.95609 met |
-| stability_dm | stability.pm_dm_deg | at least 60 deg | 68.6042 met | 76.6912 met | 74.7975 met | 67.612 met | 75.3984 met | 68.8992 met |
-| stability_cm | stability.pm_cm_deg | at least 45 deg | 110.044 met | 111.708 met | 115.3 met | 112.013 met | 106.956 met | 106.567 met |
-| headroom | headroom.margin_mv | at least 50 mV | 101.698 met | 473.151 met | 72.1034 met | 383.012 met | 235.583 met | 70.0091 met |
-| settling | settling.error_pct | at most 0.1 % | 0.00269 met | 0.0021 met | 0.0012 met | 0.00447 met | 0.00203 met | 0.00366 met |
+| stability_dm | stability.pm_dm_deg | at least 60 deg | 68.6042 met | 76.6912 met | 74.7975 met | 67.612 met | 75.3984 met | 68.8987 met |
+| stability_cm | stability.pm_cm_deg | at least 45 deg | 110.044 met | 111.707 met | 115.3 met | 112.013 met | 106.956 met | 106.567 met |
+| headroom | headroom.margin_mv | at least 50 mV | 101.698 met | 472.123 met | 72.1034 met | 381.568 met | 235.583 met | 68.727 met |
+| settling | settling.error_pct | at most 0.1 % | 0.00263 met | 0.00209 met | 0.00118 met | 0.0022 met | 0.00202 met | 0.00379 met |
 
 ## Misses and failures
 
@@ -128,8 +128,8 @@ signoff listed 30 figures of this bench and left out 8 more (see the logs).
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| fc | 2.0125e+07..9.7054e+07 | 1.8353e+07..9.444e+07 | 2.1055e+07..9.1431e+07 | 1.4807e+07..6.7073e+07 | 1.6717e+07..8.7564e+07 | 1.2411e+07..6.3364e+07 |
-| phc | -111.4..-60.309 | -103.31..-55.144 | -105.2..-56.943 | -112.39..-55.422 | -104.6..-60.719 | -111.1..-61.625 |
+| fc | 2.0127e+07..9.7054e+07 | 1.8353e+07..9.444e+07 | 2.1056e+07..9.1431e+07 | 1.4807e+07..6.7073e+07 | 1.6718e+07..8.7564e+07 | 1.2411e+07..6.3361e+07 |
+| phc | -111.4..-60.309 | -103.31..-55.145 | -105.2..-56.943 | -112.39..-55.423 | -104.6..-60.719 | -111.1..-61.624 |
 | pm_dm_deg | 68.604 | 76.691 | 74.797 | 67.612 | 75.398 | 68.899 |
 | pm_cm_deg | 110.04 | 111.71 | 115.3 | 112.01 | 106.96 | 106.57 |
 
@@ -137,14 +137,14 @@ signoff listed 30 figures of this bench and left out 8 more (see the logs).
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| margin_mv | 101.7 | 473.15 | 72.103 | 383.01 | 235.58 | 70.009 |
+| margin_mv | 101.7 | 472.12 | 72.103 | 381.57 | 235.58 | 68.727 |
 
 ### settling
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| error_pct | 0.00269 | 0.0021 | 0.0012 | 0.00447 | 0.00203 | 0.00366 |
+| error_pct | 0.00263 | 0.00209 | 0.00118 | 0.0022 | 0.00202 | 0.00379 |
 
 ## Run
 
-Run by `make crossings` on commit e3cf303, work tree with uncommitted changes.
+Run by `make crossings` on commit 9f76cca.

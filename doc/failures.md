@@ -78,4 +78,4 @@ The first replica, two 15/1 um devices, gave idac a sigma of 21% over 30 samples
 A planted offset of 8.25 mV, sized from the planned 0.3 mV step, put the nominal part outside the trim range (trim bench, no sign change between codes 0 and 1). With the current OTA the step is 0.26 mV at the OTA input, so the range-end patches plant 7.2 mV, which ends at codes 4 and 59.
 
 ## Output common mode 20 mV off at ff_cold
-The first sign-off run of this circuit (.ci/run on commit 8e65e5c, in a fresh clone) failed the startup bench at ff_cold, because the held outputs settled 20.3 mV above vcm and never entered the 20 mV band. The switched-capacitor CMFB holds the control node at vbref plus the output's common-mode error, so the error equals the gap between the control level that the second stage needs and the replica's vbref. The replica's drains sit at vbref, 1.30 V at ff_cold and 0.79 V at ss_cold, while the outputs sit at vcm, so channel-length modulation in both replica devices gave +19.8 mV at ff_cold, +10.5 mV at tt and -8.1 mV at ss_cold (operating points in the rst state, scratch copy of the headroom bench). The first circuit had the same error at 17.5 mV, and the LVT second stage added 2.3 mV. An NMOS cascode under vbref moved every corner by about -10 mV but squeezed the replica NMOS at ss_cold to -19 mV. The replica PMOS is now 5% wider (10.5 um), which centres the spread at +14.3 mV (ff_cold) to -13.1 mV (ss_cold). A replica whose drain is forced to vcm by an amplifier would remove the supply dependence, and is the fix to take if the band grows tighter.
+The first sign-off run of this circuit (.ci/run on commit 8e65e5c, in a fresh clone) failed the startup bench at ff_cold, because the held outputs settled 20.3 mV above vcm and never entered the 20 mV band. The switched-capacitor CMFB holds the control node at vbref plus the output's common-mode error, so the error equals the gap between the control level that the second stage needs and the replica's vbref. The replica's drains sit at vbref, 1.30 V at ff_cold and 0.79 V at ss_cold, while the outputs sit at vcm, so channel-length modulation in both replica devices gave +19.8 mV at ff_cold, +10.5 mV at tt and -8.1 mV at ss_cold (operating points in the rst state, scratch copy of the headroom bench). The first circuit had the same error at 17.5 mV, and the LVT second stage added 2.3 mV. An NMOS cascode under vbref moved every corner by about -10 mV but squeezed the replica NMOS at ss_cold to -19 mV. The replica PMOS is now 5% wider (10.5 um), which centres the spread at +14.3 mV (ff_cold) to -13.1 mV (ss_cold) on those operating points. In the clocked start-up the held outputs settle at +15.0 mV at ff_cold and -18.5 mV at ss_cold (startup bench in the sign-off run of .ci/run on commit 9f76cca), because the CMFB's switches add a few millivolts there, so start-up at ss_cold takes 4.72 us of the 5 us allowed. The margin is thin on both sides. A replica whose drain is forced to vcm by a small amplifier would remove the supply dependence, and is the fix to take next.
