@@ -10,7 +10,9 @@ The trim DAC steers 63 units of idac/16 between the two first-stage outputs, so 
 | vcmi (V) | 0.448 | 0.468 | 0.470 | 0.431 | 0.426 |
 | vcmi 40 ns after a dump (mV) | 0.07 | 0.18 | 0.03 | 0.43 | 0.29 |
 
-idac varies over the corners because gm1 does. Note that idac also follows vdd on purpose (the bias bench's idac_dvdd_pct is 4.6 to 8.7% from 1.62 to 1.98 V), because gm1 of the pair, whose bulk is at vdd, moves with it. Over 30 mismatch samples at tt (trimdac bench) idac is 1.97 uA with a sigma of 0.11 uA, the worst step is 0.14 LSB, and idac/gm1 changes by at most 1.8%. The tracking figure comes from the trimdac bench (tracking_pct), which drives the DAC from the bias block and reads gm1 from an OTA at -40, 27 and 125 C.
+Every figure in this file is from the schematic. The table above comes from the trimdac and bias benches in the sign-off run of .ci/run on commit 9f76cca.
+
+idac varies over the corners because gm1 does. Note that idac also follows vdd on purpose (the bias bench's idac_dvdd_pct is 4.6 to 8.7% from 1.62 to 1.98 V), because gm1 of the pair, whose bulk is at vdd, moves with it. Over 30 mismatch samples at tt (trimdac bench, a run of its own on the work tree before commit 8e65e5c, with the same bias and trim DAC) idac is 1.97 uA with a sigma of 0.11 uA, the worst step is 0.14 LSB (0.140 LSB again in the sign-off run on 9f76cca), and idac/gm1 changes by at most 1.8%. The tracking figure comes from the trimdac bench (tracking_pct), which drives the DAC from the bias block and reads gm1 from an OTA at -40, 27 and 125 C.
 
 ## Running the range check
 
