@@ -2,28 +2,36 @@
 
 CONFIG := signoff/ullsift.toml
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all test response signoff sim crossings clean trim-range
+.PHONY: all layout layout-png test response signoff sim crossings clean trim-range
 
-all:
-	@echo "Ullsift is SPICE and Python; there is nothing to compile."
+all: layout
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(KLAYOUT_PYTHON) layout/core.py $@
+
+layout-png: build/layout/core.gds
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/core.gds doc/core_layout.png
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-response:
+response: layout
 	signoff sim $(CONFIG) response --corner tt
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
-trim-range:
+trim-range: layout
 	$(PYTHON) tools/trim_range.py
 
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py
 
 clean:

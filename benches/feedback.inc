@@ -40,7 +40,7 @@ xs9p sump vcmi tie tieb vdd 0 tgate
 xc1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc2p sump outp sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
 xc3p c3lp c3rp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xs7p outp c3rp ph2 ph2b vdd 0 bootsw
+xs7p outp c3rp ph2 ph2b vdd 0 bootsw_est
 
 * n network
 xs2n c1ln vcmi ph2 ph2b vdd 0 tgate
@@ -53,7 +53,7 @@ xs9n sumn vcmi tie tieb vdd 0 tgate
 xc1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xc2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
 xc3n c3ln c3rn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xs7n outn c3rn ph2 ph2b vdd 0 bootsw
+xs7n outn c3rn ph2 ph2b vdd 0 bootsw_est
 
 * DC paths for the floating summing nodes, open at the loop's frequencies
 rfp outp sump 1g noisy=0

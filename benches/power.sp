@@ -1,5 +1,4 @@
 power bench, clock running, bias included
-.include spice/core.spice
 .include spice/ullsift.spice
 
 * supplies and references

@@ -1,5 +1,4 @@
 psrr bench, 250 kHz supply ripple with the inputs at vcm
-.include spice/core.spice
 .include spice/ullsift.spice
 
 * supply with 20 mVpp ripple from the start, references

@@ -1,5 +1,4 @@
 settling bench, full-scale differential steps
-.include spice/core.spice
 .include spice/ullsift.spice
 
 * supplies and references

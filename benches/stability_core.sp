@@ -6,6 +6,7 @@ stability of the core alone, differential loop in the phase-1 and phase-2 networ
 .include spice/bias.spice
 .include spice/tgate.spice
 .include spice/bootsw.spice
+.include spice/bootsw_est.spice
 
 .include benches/feedback.inc
 

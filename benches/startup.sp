@@ -1,5 +1,4 @@
 startup bench, supply ramp from an all-zero state
-.include spice/core.spice
 .include spice/ullsift.spice
 
 * supply, reference and bias current ramp together over 1 us

@@ -161,11 +161,15 @@ row names another run.
      - signoff/core.toml lists core with an empty layout key, its stability
        bench runs the core alone in its phase-1 and phase-2 networks, and the
        item stability_dm/schematic must hold at every corner.
-     - signoff/core.toml (stability_dm/schematic), pending row
-       core:spec:stability_dm until the layout exists
+     - signoff/core.toml: stability_dm held on the schematic at every corner
+       while the layout key was empty, and now holds on the extracted core
+       (66.1 degrees worst, ff_hot)
    * - P3
      - Device probes of the headroom bench do not reach an extracted netlist.
      - high
      - The headroom bench instantiates the schematic leaves ota, cmfb and
-       trimdac, and never core.
-     - headroom bench
+       trimdac, and never core, so its row is judged on those schematics while
+       every whole-filter bench runs the extracted core.
+     - headroom bench, on the schematic leaves ota, cmfb and trimdac, which
+       stay listed in signoff/ullsift.toml for it (note beside the headroom
+       row)

@@ -3,8 +3,10 @@
 * capacitor sits between a and the gate, so VGS stays near vdd and no oxide sees much
 * more than vdd. The enable inverter is internal so that the gate stays low even with
 * en and enb both low during a supply ramp. PMOS devices on the top plate keep their
-* body there. Wire loads are estimates.
-.subckt bootsw a b en enb vdd vss
+* body there.
+* bootsw_dev holds the devices, with the internal nodes as ports so that the
+* estimated wire loads in bootsw_est can reach them.
+.subckt bootsw_dev a b en enb vdd vss top bot g
 * main switch and parallel PMOS
 xms a g b vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -39,10 +41,9 @@ xmnpga pg g bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnpgb pg en bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* wire loads
-cwtop top vss 10f
-cwbot bot vss 20f
-cwg g vss 3f
-cwa a vss 3f
-cwb b vss 3f
+.ends bootsw_dev
+
+* the switch as drawn in the core: its wiring comes from the extracted layout
+.subckt bootsw a b en enb vdd vss
+xd a b en enb vdd vss top bot g bootsw_dev
 .ends bootsw

@@ -39,9 +39,10 @@ xm7a outp vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 p
 xm7b outn vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 ad=34.8 as=34.8 pd=240.6 ps=240.6
 
 * Miller compensation, 1.5 pF for 45 MHz beta x GBW at ss hot, nulling resistor
-* places the zero in the left half plane near the output pole
-xrza out1a za vss sky130_fd_pr__res_high_po w=2 l=2.5
-xrzb out1b zb vss sky130_fd_pr__res_high_po w=2 l=2.5
+* places the zero in the left half plane near the output pole. 1.25 squares at the
+* kit's 1.41 um width: the P+ poly resistor comes only in discrete widths.
+xrza out1a za vss sky130_fd_pr__res_high_po w=1.41 l=1.76
+xrzb out1b zb vss sky130_fd_pr__res_high_po w=1.41 l=1.76
 xcca za outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 

@@ -11,7 +11,7 @@ xrstn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6
 xrstp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * p path: sample on C1 in phase 1, transfer into sump in phase 2
-xs1p inp c1lp ph1 ph1b vdd vss bootsw
+xs1p inp c1lp ph1 ph1b vdd vss bootsw_est
 xs2p c1lp vcmi ph2 ph2b vdd vss tgate
 xs3p c1rp vcmi ph1e ph1eb vdd vss tgate
 xs4p c1rp sump ph2e ph2eb vdd vss tgate
@@ -19,20 +19,20 @@ xs4p c1rp sump ph2e ph2eb vdd vss tgate
 * p path: damping capacitor, reset to vcmi in phase 1
 xs5p c3lp sump ph2e ph2eb vdd vss tgate
 xs6p c3lp vcmi ph1e ph1eb vdd vss tgate
-xs7p outp c3rp ph2 ph2b vdd vss bootsw
+xs7p outp c3rp ph2 ph2b vdd vss bootsw_est
 xs8p c3rp vcmi ph1 ph1b vdd vss tgate
 
 * p path: rst ties the summing node to vcmi
 xs9p sump vcmi rst rstb vdd vss tgate
 
 * n path, mirror image
-xs1n inn c1ln ph1 ph1b vdd vss bootsw
+xs1n inn c1ln ph1 ph1b vdd vss bootsw_est
 xs2n c1ln vcmi ph2 ph2b vdd vss tgate
 xs3n c1rn vcmi ph1e ph1eb vdd vss tgate
 xs4n c1rn sumn ph2e ph2eb vdd vss tgate
 xs5n c3ln sumn ph2e ph2eb vdd vss tgate
 xs6n c3ln vcmi ph1e ph1eb vdd vss tgate
-xs7n outn c3rn ph2 ph2b vdd vss bootsw
+xs7n outn c3rn ph2 ph2b vdd vss bootsw_est
 xs8n c3rn vcmi ph1 ph1b vdd vss tgate
 xs9n sumn vcmi rst rstb vdd vss tgate
 

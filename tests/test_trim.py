@@ -159,7 +159,7 @@ def test_refine_keeps_best_code(offset, injection, start):
 
 
 # Deck text
-def make_root(tmp_path):
+def make_root(tmp_path, netlist="* cells\n.subckt OTA a b\n.ends OTA\n"):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "ullsift.toml").write_text(
         '[library]\ncells = ["tgate", "ota", "cmfb"]\nschematic = "spice/{cell}.spice"\n')
@@ -167,7 +167,7 @@ def make_root(tmp_path):
     for name in ("tgate", "ota", "cmfb", "core", "ullsift"):
         (tmp_path / "spice" / f"{name}.spice").write_text(f"* {name}\n.subckt {name} a b\n.ends {name}\n")
     (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n.subckt OTA a b\n.ends OTA\n")
+    (tmp_path / "cells.spice").write_text(netlist)
     (tmp_path / "run").mkdir()
     return deck.Bench(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path / "run",
                       vdd=1.8, temp=27, report=print)
@@ -178,6 +178,13 @@ def test_deck_includes_netlist_before_design(tmp_path):
     text = bench.deck("probe", 37, False, 1.8, 27, ["op"])
     includes = [Path(line.split()[1]).name for line in text.splitlines() if line.startswith(".include")]
     assert includes == ["header.spice", "cells.spice", "tgate.spice", "cmfb.spice", "core.spice", "ullsift.spice"]
+
+
+def test_deck_leaves_out_the_drawn_core_schematic(tmp_path):
+    bench = make_root(tmp_path, "* extracted core\n.subckt core a b\n.ends core\n")
+    text = bench.deck("probe", 37, False, 1.8, 27, ["op"])
+    includes = [Path(line.split()[1]).name for line in text.splitlines() if line.startswith(".include")]
+    assert includes == ["header.spice", "cells.spice", "tgate.spice", "ota.spice", "cmfb.spice", "ullsift.spice"]
 
 
 def test_deck_sets_trim_pins_and_keeps_elements(tmp_path):

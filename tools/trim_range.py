@@ -55,7 +55,12 @@ def prepare(end):
     result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(patch_file(end))],
                             cwd=copy, capture_output=True, text=True)
     if result.returncode != 0:
-        sys.exit(f"trim-range: {patch_file(end).name} does not apply to spice/ota.spice:\n{result.stdout}")
+        sys.exit(f"trim-range: {patch_file(end).name} does not apply to spice/ullsift.spice:\n{result.stdout}")
+
+    # build the core's layout in the copy, whose extracted netlist the trim bench runs
+    result = subprocess.run(["make", "-s", "layout"], cwd=copy, capture_output=True, text=True)
+    if result.returncode != 0:
+        sys.exit(f"trim-range: make layout failed in {copy}:\n{result.stdout}{result.stderr}")
     return copy
 
 

@@ -36,7 +36,11 @@ def design_files(root, netlist):
     for cell in library["cells"]:
         if cell.lower() not in defined:
             files.append(root / library["schematic"].format(cell=cell))
-    files += [root / name for name in TOP_FILES]
+    # the drawn core comes extracted in the netlist, so its schematic is left out
+    for name in TOP_FILES:
+        path = root / name
+        if not path.is_file() or not subcircuits(path.read_text()) <= defined:
+            files.append(path)
     missing = [str(path) for path in files if not path.is_file()]
     if missing:
         raise TrimError(f"missing circuit files: {', '.join(missing)}")

@@ -79,3 +79,18 @@ A planted offset of 8.25 mV, sized from the planned 0.3 mV step, put the nominal
 
 ## Output common mode 20 mV off at ff_cold
 The first sign-off run of this circuit (.ci/run on commit 8e65e5c, in a fresh clone) failed the startup bench at ff_cold, because the held outputs settled 20.3 mV above vcm and never entered the 20 mV band. The switched-capacitor CMFB holds the control node at vbref plus the output's common-mode error, so the error equals the gap between the control level that the second stage needs and the replica's vbref. The replica's drains sit at vbref, 1.30 V at ff_cold and 0.79 V at ss_cold, while the outputs sit at vcm, so channel-length modulation in both replica devices gave +19.8 mV at ff_cold, +10.5 mV at tt and -8.1 mV at ss_cold (operating points in the rst state, scratch copy of the headroom bench). The first circuit had the same error at 17.5 mV, and the LVT second stage added 2.3 mV. An NMOS cascode under vbref moved every corner by about -10 mV but squeezed the replica NMOS at ss_cold to -19 mV. The replica PMOS is now 5% wider (10.5 um), which centres the spread at +14.3 mV (ff_cold) to -13.1 mV (ss_cold) on those operating points. In the clocked start-up the held outputs settle at +15.0 mV at ff_cold and -18.5 mV at ss_cold (startup bench in the sign-off run of .ci/run on commit 9f76cca), because the CMFB's switches add a few millivolts there, so start-up at ss_cold takes 4.72 us of the 5 us allowed. The margin is thin on both sides. A replica whose drain is forced to vcm by a small amplifier would remove the supply dependence, and is the fix to take next.
+
+## Ideal wire loads in the drawn switch
+The bootstrapped switch carried estimated wire loads as ideal capacitors, which LVS refuses in a drawn cell. The devices moved into bootsw_dev, whose internal nodes are ports. bootsw, as drawn in the core, is bootsw_dev alone, and bootsw_est adds the estimates for the switches outside the core that are not drawn yet.
+
+## Nulling resistor of a width the kit does not make
+The nulling resistor was a res_high_po 2 um wide. The P+ poly resistor comes only in the kit's discrete widths, so it became 1.41 um wide and 1.76 um long (the same 1.25 squares). The differential phase margin at ff_hot went from 65.3 to 66.7 degrees (stability bench on the schematic, scratch run).
+
+## Guard ring corners
+The first guard rings were four tap strips, each with its li and met1 inset 0.04 um, which left 0.08 um notches at every corner (li.3, m1.2 in both DRC decks). The ring now runs li and met1 the full length of its sides.
+
+## Latch-up spacing in the tall rows
+Magic checks that every n-diffusion lies within 15 um of a p-tap and every p-diffusion within 15 um of an n-tap. The trim DAC's 36 um unit strips failed in their middle, so a p-tap row crosses the array between the two sinks, and the node between them is contacted on both sides and joined over the row on met1. The OTA's 15 um PMOS rows got n-tap strips at their ends.
+
+## Pin taken as the whole net
+The first assembly read each block pin as the bounding box of all the met3 that its label touches. The OTA's inp wire runs inward from its pin, so the via stack to the met4 port wire covered the OTA's met4 output trunk, and LVS found sumn and sump shorted to the outputs. Pins are now read only within 1 um of the block edge that they meet.
