@@ -515,7 +515,7 @@ def draw_ota():
 
     # place the replica xm7r beside them
     x7r = snap(x7 + w7 + 1.0)
-    m7r = mos(cell, x7r, y7, "p", 5.25, 0.5, "bb", lvt=True)
+    m7r = mos(cell, x7r, y7, "p", 5.15, 0.5, "bb", lvt=True)
     for i in (0, 2):
         x = m7r["sd"][i]
         rect(cell, "m1", x - 0.13, y7 + 5.15, x + 0.13, height - 1.0)

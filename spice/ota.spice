@@ -49,7 +49,8 @@ xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 * second-stage replica at 1/12 scale; its PMOS gate is the CMFB reference
 * The replica's drain sits at vbref, not at vcm, so channel-length modulation leaves
 * the output common mode vctl - vbref away from vcm: +20 mV at ff cold and -8 mV at
-* ss cold with equal widths. The PMOS is 5% wider to centre that spread.
+* ss cold with equal widths. The PMOS is 3% wider, which centres that spread on the
+* extracted core at about -16.4 mV (ss cold) and +16.6 mV (ff cold).
 xm6r vbref vcm1  vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xm7r vbref vbref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.6 ps=21.6
+xm7r vbref vbref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.2 ps=21.2
 .ends ota

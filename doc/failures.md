@@ -94,3 +94,9 @@ Magic checks that every n-diffusion lies within 15 um of a p-tap and every p-dif
 
 ## Pin taken as the whole net
 The first assembly read each block pin as the bounding box of all the met3 that its label touches. The OTA's inp wire runs inward from its pin, so the via stack to the met4 port wire covered the OTA's met4 output trunk, and LVS found sumn and sump shorted to the outputs. Pins are now read only within 1 um of the block edge that they meet.
+
+## Start-up at ss_cold on the extracted core
+On the extracted core the outputs' common mode settled at -19.1 mV at ss_cold, against -18.5 mV on the schematic, and start-up there took 4.92 of the 5 us allowed (sign-off run of `.ci/run` on commit 2fc880b). The cause is the CMFB replica's drain at vbref rather than at vcm, which the layout moved by a further 0.6 mV. The replica PMOS went from 10.5 to 10.3 um, which puts the common mode at -16.4 mV at ss_cold and +16.6 mV at ff_cold, and start-up at 4.22 and 1.12 us (scratch runs of the startup bench at those two corners; 10.4 um gave 4.62 us). A replica whose drain is forced to vcm by an amplifier would remove the error, and is not built.
+
+## Supply rejection of the extracted core
+On the extracted core the rejection at 250 kHz fell from 83 to 92 dB on the schematic to 71 to 73 dB (whole sign-off run on the first drawn core, before commit 2fc880b). The extracted netlist showed 5.57 fF from sumn to vdd and 4.40 fF from sump to vdd. That 1.2 fF difference moves charge from the supply ripple onto one summing node only, about -70 dB against the 3.75 pF of C2 and C3. The inp wire ran 9 um further than the inn wire beside the n-well's vdd bar. Both input verticals now run the full height between the pair's gate bars, so the two wires pass the same neighbours in mirror image, and the difference fell to 0.4 fF. The rejection at tt went from 72.2 to 75.6 dB (sign-off run of `.ci/run` on commit 2fc880b). The rest comes from smaller asymmetries of the first-stage nodes (out1a has 0.3 fF more to vdd than out1b, because their wires leave the second-stage row on opposite sides), which are not mended.
