@@ -115,7 +115,9 @@ class Bench:
             lines.append(f"vrst rst 0 {high}")
         for bit in range(BITS):
             lines.append(f"vtrim{bit} trim{bit} 0 {high if code >> bit & 1 else 0}")
-        lines += [".control", f"option temp={temp:g}", *control, ".endc", ".end", ""]
+        # Some mismatch samples of the extracted core need more than the default 100
+        # Newton iterations a gmin step to find their operating point.
+        lines += [".control", f"option temp={temp:g}", "option itl1=300", *control, ".endc", ".end", ""]
         return "\n".join(lines)
 
     def numbered(self, stem):

@@ -75,35 +75,36 @@ The same benches were run at six crossings of process, supply, temperature and p
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, tgate |
+| spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, bootsw_est, tgate |
+| layout/ | core.py, which draws the core (OTA, CMFB, trim DAC) with klayout.db |
 | benches/ | ngspice decks, one a bench, and the crossings' configuration |
 | measure/ | post-processing of the transient benches (held samples, DFT, settling) |
 | trim/ | the production trim procedure, also run as the trim bench |
 | signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
 | tests/ | pytest tests of the measurements and the trim procedure, and in tests/cases/ their inputs and the planted patches |
-| tools/ | the scripts behind `make crossings` and `make trim-range` |
-| doc/ | design review table and design failures |
+| tools/ | the scripts behind `make crossings`, `make trim-range` and `make layout-png` |
+| doc/ | design review table, design failures, the long runs' records and the layout picture |
 
 ## Running it
 
-You need the sky130A PDK under $PDK_ROOT, ngspice, Python 3.11 with numpy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every locked corner and mismatch sample and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+You need the sky130A PDK under $PDK_ROOT, ngspice, Magic, netgen, Python 3.11 with numpy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every locked corner and mismatch sample and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Set up and run the main job, the whole filter's response at the typical corner:
 
-    python3 -m pip install pytest numpy && make response
+    python3 -m pip install pytest numpy klayout && make response
 
 Run the tests:
 
     make test
 
-`make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. The core (OTA, CMFB and trim DAC) has its own sign-off, `signoff run signoff/core.toml`, whose stability bench runs the core alone in its phase-1 and phase-2 networks. CI (`.ci/run`) installs the Python packages, runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any.
+`make layout` draws the core into build/layout/core.gds, and every target that simulates builds it first, because the whole-filter benches run its extracted netlist. `make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. The core (OTA, CMFB and trim DAC) has its own sign-off, `signoff run signoff/core.toml`: DRC, LVS, extraction, and a stability bench that runs the extracted core alone in its phase-1 and phase-2 networks. CI (`.ci/run`) installs the Python packages, draws the layout, runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any.
 
 Two longer runs are kept out of CI and their results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | the block benches, the headroom bench and the settling bench at six crossings of process, supply, temperature and passives (about 11 minutes) | doc/crossings.md, generated |
-| `make trim-range` | the trim procedure on two copies whose OTA carries a planted offset that needs codes near 4 and 59 | doc/trim_range.md |
+| `make trim-range` | the trim procedure on two copies with a planted offset at the OTA input that needs codes near 4 and 59 | doc/trim_range.md |
 
 ## Trim procedure
 

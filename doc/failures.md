@@ -100,3 +100,6 @@ On the extracted core the outputs' common mode settled at -19.1 mV at ss_cold, a
 
 ## Supply rejection of the extracted core
 On the extracted core the rejection at 250 kHz fell from 83 to 92 dB on the schematic to 71 to 73 dB (whole sign-off run on the first drawn core, before commit 2fc880b). The extracted netlist showed 5.57 fF from sumn to vdd and 4.40 fF from sump to vdd. That 1.2 fF difference moves charge from the supply ripple onto one summing node only, about -70 dB against the 3.75 pF of C2 and C3. The inp wire ran 9 um further than the inn wire beside the n-well's vdd bar. Both input verticals now run the full height between the pair's gate bars, so the two wires pass the same neighbours in mirror image, and the difference fell to 0.4 fF. The rejection at tt went from 72.2 to 75.6 dB (sign-off run of `.ci/run` on commit 2fc880b). The rest comes from smaller asymmetries of the first-stage nodes (out1a has 0.3 fF more to vdd than out1b, because their wires leave the second-stage row on opposite sides), which are not mended.
+
+## Trim operating point that fell back to a transient
+In the sign-off run of `.ci/run` on commit 7ceeab9, mismatch sample 13 of the trim bench found no operating point at code 32: dynamic gmin stepping, true gmin stepping and source stepping all failed within ngspice's default 100 Newton iterations, and ngspice fell back to a transient operating point, which the trim procedure refuses. The same deck run by hand converged by true gmin stepping with itl1 = 300, at the output the transient had reached (-0.470 against -0.469 V). The trim decks now set itl1 = 300.
