@@ -163,7 +163,8 @@ row names another run.
        item stability_dm/schematic must hold at every corner.
      - signoff/core.toml: stability_dm held on the schematic at every corner
        while the layout key was empty, and now holds on the extracted core
-       (66.1 degrees worst, ff_hot)
+       (66.1 degrees worst, ff_hot, in the sign-off run of ``.ci/run`` on
+       commit fd39fd7)
    * - P3
      - Device probes of the headroom bench do not reach an extracted netlist.
      - high

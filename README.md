@@ -28,35 +28,60 @@ The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS in
 
 ## Results
 
-Every figure below is from the schematic, with no layout drawn or extracted yet. They come from one run of `.ci/run` on commit 9f76cca, in a fresh clone with an empty HOME on an idle 8-core machine, which took 23.5 minutes (the whole filter's sign-off 22.7 minutes, the core's 22 s). Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff.
+The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says. Every figure comes from one run of `.ci/run` on commit fd39fd7, in a fresh clone with an empty HOME on an idle 8-core machine, which took 23.2 minutes (the whole filter's sign-off 22.4 minutes, the core's 42 s). Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff.
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | -3.027 | -3.026 | -3.028 | -3.028 | -3.024 |
-| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | -0.020 | -0.025 | -0.019 | -0.017 | -0.038 |
-| Settling error 40 ns into phase 2 (%) | at most 0.1 | 0.0023 | 0.0022 | 0.0025 | 0.0041 | 0.0050 |
-| Supply rejection at 250 kHz (dB) | at least 46 | 83.2 | 84.9 | 83.8 | 91.5 | 84.8 |
-| Differential loop phase margin (deg) | at least 60 | 70.3 | 72.4 | 80.1 | 66.8 | 65.3 |
-| Same, core alone (signoff/core.toml) | at least 60 | 70.0 | 73.3 | 80.1 | 67.4 | 65.1 |
-| Common-mode loop phase margin (deg) | at least 45 | 109.4 | 113.0 | 115.5 | 106.4 | 105.5 |
-| Start-up to within 20 mV (us) | at most 5 | 0.12 | 0.42 | 4.72 | 0.92 | 0.02 |
-| Smallest saturation margin, OTA and CMFB (mV) | at least 50 | 358 | 230 | 83 | 472 | 128 |
-| Trim correction drift over temperature (%) | at most 10 | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
+| Figure | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.027 | -3.026 | -3.028 | -3.028 | -3.025 |
+| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.020 | -0.025 | -0.018 | -0.017 | -0.037 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0016 | 0.0041 | 0.0039 | 0.0498 | 0.0032 |
+| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 75.5 | 75.6 | 75.5 | 76.5 | 74.8 |
+| Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 71.3 | 74.4 | 81.7 | 68.7 | 66.1 |
+| Differential loop phase margin (deg) | at least 60 | schematic parts | 72.1 | 74.2 | 82.5 | 68.8 | 66.7 |
+| Common-mode loop phase margin (deg) | at least 45 | schematic parts | 109.8 | 113.5 | 116.2 | 106.8 | 105.8 |
+| Start-up to within 20 mV (us) | at most 5 | extracted core | 0.12 | 0.32 | 4.22 | 1.12 | 0.12 |
+| Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 358 | 230 | 83 | 473 | 129 |
+| Trim correction drift over temperature (%) | at most 10 | schematic parts | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
 
-| Figure | Limit | Result | Where |
-|---|---|---|---|
-| Offset after trim | at most 0.5 mV | 0.266 mV | tt, worst of 30 samples (codes 18 to 54) |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | 0.487 mV | tt, worst of 30 samples |
-| Supply rejection, mismatch | at least 46 dB | 51.1 dB | tt, worst of 5 samples |
-| Power | at most 3 mW | 2.32 mW | tt |
-| DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | -0.019 dB | ss_cold |
-| Trim DAC worst step, mismatch | at most 0.25 LSB | 0.140 LSB | tt, worst of 30 samples |
-| Input-referred noise (stretch) | at most 150 uV | 274 uV, unmet | tt, estimate |
-| SFDR on the model (stretch) | at least 70 dB | not measured, no model yet | |
+| Figure | Limit | Netlist | Result | Where |
+|---|---|---|---|---|
+| Offset after trim | at most 0.5 mV | extracted core | 0.259 mV | tt, worst of 30 samples (codes 11 to 43) |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.504 mV | tt, worst of 30 samples |
+| Supply rejection, mismatch | at least 46 dB | extracted core | 53.7 dB | tt, worst of 5 samples |
+| Power | at most 3 mW | extracted core | 2.33 mW | tt |
+| DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted core | -0.019 dB | ss_cold |
+| Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.140 LSB | tt, worst of 30 samples |
+| Input-referred noise (stretch) | at most 150 uV | schematic parts | 278 uV, unmet | tt, estimate |
+| SFDR on the model (stretch) | at least 70 dB | | not measured, no model yet |
 
-The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. Two margins are thin. The outputs' common mode settles 18.5 mV below vcm at ss_cold and 15.0 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.72 us of the 5 us allowed. The worst mismatch sample rejects the supply ripple by 51.1 dB, against 62.7 dB before the trim reference became a replica of the input pair (a single-bench run at tt on the earlier bias), which is above the 46 dB limit but below the 56 dB design target.
+"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles 16.4 mV below vcm at ss_cold and 16.6 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.22 us of the 5 us allowed. The worst settling error is the update whose final value lies nearest zero (40 mV), where an absolute error of 20 uV counts 0.050%. The worst mismatch sample rejects the supply ripple by 53.7 dB, above the 46 dB limit but below the 56 dB design target.
 
-The same benches were run at six crossings of process, supply, temperature and passives by `make crossings`, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.5 mV at the filter input (doc/trim_range.md). The model, the control logic, its flow run and the layout are not built yet, so their rows are open. signoff/pending lists every open row with its reason.
+The block benches, the headroom bench and the settling bench were run at six crossings of process, supply, temperature and passives by `make crossings` on the schematic core at commit 9f76cca, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model, the control logic and its flow run are not built yet, so their rows are open. signoff/pending lists every open row with its reason.
+
+## Layout
+
+The core (OTA, CMFB with its four bootstrapped switches, and trim DAC) is drawn by layout/core.py with klayout.db on sky130A's layers. `make layout` writes build/layout/core.gds, which is not committed. The trim DAC sits at the bottom, the OTA in the middle and the CMFB on top, each mirror-symmetric about the core's vertical axis, with vdd and vss straps on met3 down both sides. The core measures 153.4 by 232.2 um (35,626 um², core.area_um2).
+
+![Core layout](doc/core_layout.png)
+
+The picture is made by `make layout-png` (tools/layout_png.py), with the implant and marker layers hidden.
+
+- The input pair is one PMOS row of 16 fingers of 15 um in two-finger units, ABBA ABBA, with the tail as the shared source, a tail-tied dummy finger at each end and an n-tap guard ring around it. Each input wire runs a full-height vertical beside the ring, in mirror image, so that both summing nodes couple alike to the supply.
+- The first-stage loads are ABBA, and the second-stage NMOS and PMOS are ABBA ABBA, each with its replica device beside it.
+- The Miller capacitors and nulling resistors, the common-mode sense resistors and their bypass capacitors are placed mirror-symmetric about the axis.
+- The trim DAC's 79 units are strips in one row under shared gates. Each bit's units and the reference's are placed mirror-symmetric about the centre strip, so every centroid lies on the axis, with two dummy strips at each end, a p-tap guard ring and a tie row across the middle.
+- The CMFB's clocks enter at its top edge and stay in its upper part, and none of its signal or clock wires runs over the OTA.
+
+signoff/core.toml signs the core off (SIGNOFF PASS in the run above): KLayout's and Magic's DRC find no error, netgen matches the layout to the schematic, and the stability row holds on the extracted netlist at all five corners. The planted fault pair_drain_swapped (tests/cases/pair_drain_swapped.patch) swaps the drain straps of two units of the input pair, and LVS catches it. The extracted core carries 2314 fF of wiring capacitance (core.wiring_fF).
+
+| Figure (worst over the five corners) | Schematic core | Extracted core |
+|---|---|---|
+| Gain at 500 kHz relative to DC (dB) | -3.028 | -3.028 |
+| Settling error 40 ns into phase 2 (%) | 0.0034 | 0.0498 |
+| Supply rejection at 250 kHz (dB) | 83.6 | 74.8 |
+| Differential loop phase margin, core alone (deg) | 66.4 | 66.1 |
+
+The schematic column comes from the same benches run with the core's schematic, on a copy of commit fd39fd7 whose configurations drop the core's layout key (scratch runs of `signoff sim` at each corner, and of signoff/core.toml). The settling figure rises on the extracted core in one update only, whose final value lies 40 mV from zero, so that its absolute error of 20 uV counts 0.050%. The supply rejection falls because the layout couples the supply a little more strongly to one summing node and one first-stage node than to their partners (doc/failures.md). The headroom bench keeps the schematic leaves ota, cmfb and trimdac because its VDS and VDSAT probes name schematic devices. The rest of the filter (clock generator, bias, switches, capacitor arrays) is not drawn yet.
 
 ## Pins
 

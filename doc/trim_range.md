@@ -10,7 +10,7 @@ The trim DAC steers 63 units of idac/16 between the two first-stage outputs, so 
 | vcmi (V) | 0.448 | 0.468 | 0.470 | 0.431 | 0.426 |
 | vcmi 40 ns after a dump (mV) | 0.07 | 0.18 | 0.03 | 0.43 | 0.29 |
 
-Every figure in this file is from the schematic. The table above comes from the trimdac and bias benches in the sign-off run of .ci/run on commit 9f76cca.
+The table above is from the schematic and comes from the trimdac and bias benches in the sign-off run of .ci/run on commit 9f76cca.
 
 idac varies over the corners because gm1 does. Note that idac also follows vdd on purpose (the bias bench's idac_dvdd_pct is 4.6 to 8.7% from 1.62 to 1.98 V), because gm1 of the pair, whose bulk is at vdd, moves with it. Over 30 mismatch samples at tt (trimdac bench, a run of its own on the work tree before commit 8e65e5c, with the same bias and trim DAC) idac is 1.97 uA with a sigma of 0.11 uA, the worst step is 0.14 LSB (0.140 LSB again in the sign-off run on 9f76cca), and idac/gm1 changes by at most 1.8%. The tracking figure comes from the trimdac bench (tracking_pct), which drives the DAC from the bias block and reads gm1 from an OTA at -40, 27 and 125 C.
 
@@ -20,7 +20,7 @@ The trim search has to reach both ends of the range for the drift limit of 3 mV 
 
     make trim-range
 
-The target copies the work tree (without .git and build) into build/trim_range/low and build/trim_range/high, and applies tests/cases/trim_range_low.patch or tests/cases/trim_range_high.patch to each copy. Each patch is a deliberate test bug that puts +7.2 or -7.2 mV in series with the OTA's inp input of that copy only, which is 27.6 steps from mid-scale. The target then runs the nominal trim bench at tt in both copies side by side:
+The target copies the work tree (without .git and build) into build/trim_range/low and build/trim_range/high, applies tests/cases/trim_range_low.patch or tests/cases/trim_range_high.patch to each copy, and draws the core's layout in each copy. Each patch is a deliberate test bug that puts +7.2 or -7.2 mV in series with the core's sumn pin, which is the OTA's inp input, in that copy only. That is 27.6 steps from mid-scale. The planted source sits in spice/ullsift.spice, so it reaches the extracted core as well as the schematic. The target then runs the nominal trim bench at tt in both copies side by side:
 
     signoff sim signoff/ullsift.toml trim --corner tt --samples 0 -j 1 --out build/trim_range/END/build/trim
 
@@ -30,7 +30,7 @@ The trim range is given at the filter input, whose DC gain is 1 and whose offset
 
 ## Results
 
-Both runs were made on commit e3cf303 with the work tree's uncommitted changes, which include the same edits of spice/ota.spice in both runs (input pair with bulk at vdd, LVT first-stage loads and second stage, 240 um tail). The first run used the committed spice/bias.spice, where idac is mirrored from ibias. The second run used the replica bias described above.
+The first two runs were made on commit e3cf303 with the work tree's uncommitted changes, which include the same edits of spice/ota.spice in both (input pair with bulk at vdd, LVT first-stage loads and second stage, 240 um tail). The first run used the committed spice/bias.spice, where idac is mirrored from ibias. The second run used the replica bias described above. Those two runs were on the schematic core, with the offset planted inside spice/ota.spice. The third run was made on commit fd39fd7 with a clean work tree, on the extracted core, with the offset planted at the core's sumn pin as described above.
 
 | Run | End | Planted at the OTA input | Code | offset_mv | drift_mv | Drift |
 |---|---|---|---|---|---|---|
@@ -38,10 +38,13 @@ Both runs were made on commit e3cf303 with the work tree's uncommitted changes, 
 | idac from ibias | high | -7.2 mV | 59 | 0.0776 | 2.9509 | met |
 | replica bias | low | +7.2 mV | 4 | 0.1993 | 0.3265 | met |
 | replica bias | high | -7.2 mV | 59 | 0.2138 | 0.3504 | met |
+| extracted core | low | +7.2 mV | 4 | 0.1431 | 0.2780 | met |
+| extracted core | high | -7.2 mV | 59 | 0.1590 | 0.3006 | met |
 
 | Run | Step at the filter input | Trim range at the filter input |
 |---|---|---|
 | idac from ibias | 0.521 mV | 32.83 mV (+/-16.41 mV) |
 | replica bias | 0.516 mV | 32.52 mV (+/-16.26 mV) |
+| extracted core | 0.518 mV | 32.64 mV (+/-16.32 mV) |
 
 In the first run the ends met the limit by only 0.04 mV. The offsets at the kept code moved from +1.91 mV (-40 C, 1.62 V) to -2.96 mV (125 C, 1.62 V) at code 4, because the correction grew with the fall of gm1 while idac stayed fixed. Codes 0 and 63 lie four steps further out, where the same error grows in proportion to about 3.3 mV. In the second run the largest offset at either end is 0.35 mV, at -40 C and 1.62 V.
