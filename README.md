@@ -56,7 +56,7 @@ The whole-filter figures below come from the extracted core (Magic, capacitance 
 
 "Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles 16.4 mV below vcm at ss_cold and 16.6 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.22 us of the 5 us allowed. The worst settling error is the update whose final value lies nearest zero (40 mV), where an absolute error of 20 uV counts 0.050%. The worst mismatch sample rejects the supply ripple by 53.7 dB, above the 46 dB limit but below the 56 dB design target.
 
-The block benches, the headroom bench and the settling bench were run at six crossings of process, supply, temperature and passives by `make crossings` on the schematic core at commit 9f76cca, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model, the control logic and its flow run are not built yet, so their rows are open. signoff/pending lists every open row with its reason.
+The block benches, the headroom bench and the settling bench were run at six crossings of process, supply, temperature and passives by `make crossings` on the schematic core at commit 9f76cca, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model's characteriser and bench, the control logic and its flow run are not built yet, so their rows are open. signoff/pending lists every open row with its reason.
 
 ## Layout
 
@@ -83,6 +83,22 @@ signoff/core.toml signs the core off (SIGNOFF PASS in the run above): KLayout's 
 
 The schematic column comes from the same benches run with the core's schematic, on a copy of commit fd39fd7 whose configurations drop the core's layout key (scratch runs of `signoff sim` at each corner, and of signoff/core.toml). The settling figure rises on the extracted core in one update only, whose final value lies 40 mV from zero, so that its absolute error of 20 uV counts 0.050%. The supply rejection falls because the layout couples the supply a little more strongly to one summing node and one first-stage node than to their partners (doc/failures.md). The headroom bench keeps the schematic leaves ota, cmfb and trimdac because its VDS and VDSAT probes name schematic devices. The rest of the filter (clock generator, bias, switches, capacitor arrays) is not drawn yet.
 
+## Model
+
+model/ullsift.sv is a real-number SystemVerilog model of the filter for Icarus Verilog (`iverilog -g2012`). On each rising clk it applies the phase-2 charge balance of the summing node with the unit counts of C1, C2 and C3 and the summing node's parasitic Cp, with the OTA's static curve vsat tanh(A verr / vsat), its offset and the trim correction trim_step (code - 31.5) at its input. The step then settles over the phase-2 width t2, slew-limited at sr while the remaining step is larger than sr tau, and linearly with tau = 1 / (2 pi beta GBW) after that, where beta = (C2 + C3) / (C1 + C2 + C3 + Cp). The result is held through phase 1, where the ADC reads it. While rst is high the output is the OTA's open-loop response to its own offset and the trim correction, whose sign the trim search reads.
+
+The parameters come from a text file named by `+params=FILE`, one `name value` pair a line:
+
+| Name | Meaning |
+|---|---|
+| c1, c2, c3 | unit counts of the capacitor arrays |
+| cp | summing-node parasitic, in units |
+| gain, gbw, sr | OTA DC gain, gain-bandwidth (Hz) and slew rate (V/s) |
+| t2 | phase-2 width (s) |
+| vos, vsat, trim_step | OTA input offset, output swing of the static curve and trim step at the OTA input (V) |
+
+Every name is required, and a missing file, a missing or unknown name or a value that does not parse stops the run. tests/test_model.py checks the model against answers known without it: the ideal first-order response at DC, 500 kHz and 2.5 MHz (gain and phase), a capacitor ratio off by a factor of two, the finite-gain DC error, a slew limit that raises the third harmonic, the open-loop sign in rst, and the bad parameter files. The characteriser that will write the parameters from each corner's block runs, and the model bench that compares the model with the transistors, are not built yet.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -102,17 +118,18 @@ The schematic column comes from the same benches run with the core's schematic, 
 |---|---|
 | spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, bootsw_est, tgate |
 | layout/ | core.py, which draws the core (OTA, CMFB, trim DAC) with klayout.db |
+| model/ | ullsift.sv, the real-number SystemVerilog model of the filter, and its testbench |
 | benches/ | ngspice decks, one a bench, and the crossings' configuration |
 | measure/ | post-processing of the transient benches (held samples, DFT, settling) |
 | trim/ | the production trim procedure, also run as the trim bench |
 | signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
-| tests/ | pytest tests of the measurements and the trim procedure, and in tests/cases/ their inputs and the planted patches |
+| tests/ | pytest tests of the measurements, the trim procedure and the model, and in tests/cases/ their inputs and the planted patches |
 | tools/ | the scripts behind `make crossings`, `make trim-range` and `make layout-png` |
 | doc/ | design review table, design failures, the long runs' records and the layout picture |
 
 ## Running it
 
-You need the sky130A PDK under $PDK_ROOT, ngspice, Magic, netgen, Python 3.11 with numpy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every locked corner and mismatch sample and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+You need the sky130A PDK under $PDK_ROOT, ngspice, Magic, netgen, Icarus Verilog, Python 3.11 with numpy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every locked corner and mismatch sample and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Set up and run the main job, the whole filter's response at the typical corner:
 
