@@ -26,7 +26,6 @@ CUTS = {
     "via3": ("m3", "m4", 0.20, 0.20, 0.09, 0.065),
 }
 METALS = ["li", "m1", "m2", "m3", "m4"]
-MINW = {"li": 0.17, "m1": 0.14, "m2": 0.14, "m3": 0.30, "m4": 0.30}
 GRID = 0.005
 
 LY = kdb.Layout()
@@ -184,20 +183,17 @@ def gate_bar(cell, dev, row, which=None):
     return (hs[0][0], y1, hs[-1][1], y2)
 
 
-def strap(cell, dev, cols, yc, metal="m2", h=0.32):
-    """Horizontal bar on metal 2 at yc joining the chosen source/drain strips by via1."""
-    xs = [dev["sd"][i] for i in cols]
-    for x in xs:
-        cut_array(cell, "via1", x - 0.075, yc - 0.075, x + 0.075, yc + 0.075, 0.15, 0.17)
-    rect(cell, metal, xs[0] - 0.16, yc - h / 2, xs[-1] + 0.16, yc + h / 2)
-    return (xs[0] - 0.16, yc - h / 2, xs[-1] + 0.16, yc + h / 2)
+def strip_vias(cell, dev, cols, y1, y2):
+    """via1 columns over y1..y2 on the chosen source/drain strips, with no metal 2 drawn."""
+    for i in cols:
+        x = dev["sd"][i]
+        cut_array(cell, "via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
 
 
 def strap_multi(cell, dev, cols, y1, y2):
-    """Like strap, but a via1 column over a band y1..y2 on each chosen strip (for wide devices)."""
+    """A metal 2 band over y1..y2 joining the chosen source/drain strips by via1 columns."""
     xs = [dev["sd"][i] for i in cols]
-    for x in xs:
-        cut_array(cell, "via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
+    strip_vias(cell, dev, cols, y1, y2)
     rect(cell, "m2", xs[0] - 0.16, y1, xs[-1] + 0.16, y2)
     return (xs[0] - 0.16, y1, xs[-1] + 0.16, y2)
 
@@ -205,17 +201,19 @@ def strap_multi(cell, dev, cols, y1, y2):
 # ---------------------------------------------------------------------------
 # substrate and well ties
 
-def tap(cell, x1, y1, x2, y2, kind, metal="m1"):
+def tap(cell, x1, y1, x2, y2, kind, metal=True):
     """A tie strip: ptap (kind 'p', to the p substrate) or ntap ('n', in an n-well).
 
     Tap 0.12 around each licon, implant 0.125 around the tap; an ntap gets its
-    n-well 0.18 around. Contacted up to metal 1 over its length.
+    n-well 0.18 around. Contacted to li, and up to metal 1 unless metal is False,
+    which leaves metal 1 free to pass over it.
     """
     rect(cell, "tap", x1, y1, x2, y2)
     cut_array(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
     rect(cell, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-    cut_array(cell, "mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
-    rect(cell, "m1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
+    if metal:
+        cut_array(cell, "mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.19)
+        rect(cell, "m1", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
     rect(cell, "psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     if kind == "n":
         rect(cell, "nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
@@ -322,13 +320,6 @@ def ota_rail(cell, y1, y2, name):
     label(cell, "m2", 1.0, (y1 + y2) / 2, name)
 
 
-def ota_vias_on_strips(cell, dev, cols, y1, y2):
-    """via1 columns on chosen source/drain strips over y1..y2 (no metal 2 drawn)."""
-    for i in cols:
-        x = dev["sd"][i]
-        cut_array(cell, "via1", x - 0.075, y1 + 0.085, x + 0.075, y2 - 0.085, 0.15, 0.17)
-
-
 def ota_unit_fingers(pattern, top, bottom):
     """Two fingers a unit; letters of the pattern name the device of each unit."""
     out = ""
@@ -368,7 +359,7 @@ def draw_ota():
     a_drain = [1, 7, 9, 15]
     b_drain = [3, 5, 11, 13]
     sources = list(range(0, 17, 2))
-    ota_vias_on_strips(cell, m6, sources, y6 + 0.4, y6 + 4.4)
+    strip_vias(cell, m6, sources, y6 + 0.4, y6 + 4.4)
     rect(cell, "m2", x6 - 0.2, 1.0, x6 + w6 + 0.2, y6 + 4.4)
     outp6 = strap_multi(cell, m6, a_drain, y6 + 10.4, y6 + 14.4)
     outn6 = strap_multi(cell, m6, b_drain, y6 + 5.4, y6 + 9.4)
@@ -378,7 +369,7 @@ def draw_ota():
     # place the replica xm6r beside them
     x6r = snap(x6 + w6 + 1.0)
     m6r = mos(cell, x6r, y6 + 0.5, "n", 5, 1.0, "tt", lvt=True)
-    ota_vias_on_strips(cell, m6r, [0, 2], y6 + 0.6, y6 + 2.2)
+    strip_vias(cell, m6r, [0, 2], y6 + 0.6, y6 + 2.2)
     rect(cell, "m2", x6 + w6, y6 + 0.6, m6r["sd"][2] + 0.16, y6 + 2.2)
     gate_6r = gate_bar(cell, m6r, "t")
     xs = m6r["sd"][1]
@@ -396,8 +387,8 @@ def draw_ota():
     for i in (1, 3):
         x = m34["sd"][i]
         rect(cell, "m1", x - 0.13, ytap_inner + 0.2, x + 0.13, y34 + 0.1)
-    ota_vias_on_strips(cell, m34, [0, 4], y34 + 5.5, y34 + 9.5)
-    ota_vias_on_strips(cell, m34, [2], y34 + 0.5, y34 + 4.5)
+    strip_vias(cell, m34, [0, 4], y34 + 5.5, y34 + 9.5)
+    strip_vias(cell, m34, [2], y34 + 0.5, y34 + 4.5)
     gate34 = gate_bar(cell, m34, "t")
 
     # join the load gates to the replica gate
@@ -430,8 +421,8 @@ def draw_ota():
     da = [2, 8, 10, 16]
     db = [4, 6, 12, 14]
     tail = [0] + list(range(1, 18, 2)) + [18]
-    ota_vias_on_strips(cell, mp, da, yp + 5.5, yp + 9.5)
-    ota_vias_on_strips(cell, mp, db, yp + 0.5, yp + 4.5)
+    strip_vias(cell, mp, da, yp + 5.5, yp + 9.5)
+    strip_vias(cell, mp, db, yp + 0.5, yp + 4.5)
     tailp = strap_multi(cell, mp, tail, yp + 10.5, yp + 14.5)
     heads = mp["heads"]["t"]
     gate_inp = gate_bar(cell, mp, "t", list(range(1, len(heads) - 1)))
@@ -464,9 +455,9 @@ def draw_ota():
     odd = list(range(1, 8, 2))
     even = list(range(0, 9, 2))
     for dev in (tl, tr):
-        ota_vias_on_strips(cell, dev, odd, yt + 0.5, yt + 4.5)
-        ota_vias_on_strips(cell, dev, even, yt + 5.2, yt + 14.5)
-    ota_vias_on_strips(cell, mr, [0, 2], yt + 5.2, yt + 7.4)
+        strip_vias(cell, dev, odd, yt + 0.5, yt + 4.5)
+        strip_vias(cell, dev, even, yt + 5.2, yt + 14.5)
+    strip_vias(cell, mr, [0, 2], yt + 5.2, yt + 7.4)
     rect(cell, "m2", tl["sd"][1] - 0.16, yt + 0.5, tr["sd"][7] + 0.16, yt + 4.5)
     rect(cell, "m2", CX - 24.3, yt + 5.2, CX + 24.3, yt + 14.5)
     y1, y2 = tl["rows"]["b"]
@@ -1266,14 +1257,6 @@ def trimdac_assignment():
     return list(reversed(order)) + ["d0"] + order
 
 
-def trimdac_tap_li(cell, x1, y1, x2, y2):
-    """A ptap strip contacted to li only, so that metal 1 can pass over it."""
-    rect(cell, "tap", x1, y1, x2, y2)
-    cut_array(cell, "licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
-    rect(cell, "li", x1 + 0.04, y1 + 0.04, x2 - 0.04, y2 - 0.04)
-    rect(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-
-
 def trimdac_poly_contact(cell, x, y, metal=True):
     """A poly contact at (x, y) on a poly region drawn elsewhere, li pad taller than wide."""
     rect(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
@@ -1461,7 +1444,7 @@ def draw_trimdac():
 
     # ring the array and join the tie row and the sources to it
     ring(cell, ring_x1, y_ring, ring_x2, y_ring_top + ring_t, "p", t=ring_t)
-    trimdac_tap_li(cell, ring_x1 + ring_t, y_array + TIE[0], ring_x2 - ring_t, y_array + TIE[1])
+    tap(cell, ring_x1 + ring_t, y_array + TIE[0], ring_x2 - ring_t, y_array + TIE[1], "p", metal=False)
     rect(cell, "li", ring_x1 + 0.04, y_array + TIE[0] + 0.04, ring_x2 - 0.04, y_array + TIE[1] - 0.04)
     rect(cell, "m1", ring_x1, y_array - 0.05, ring_x2, y_array + 0.34)
     y_ring_top = snap(y_ring_top + ring_t)
@@ -1482,7 +1465,7 @@ def draw_trimdac():
     x_logic2 = logic_x + 5 * column + mos_width(0.15, 2)
     tap(cell, logic_x - 0.3, y_ntap, x_logic2 + 0.3, y_ntap + 0.41, "n")
     rect(cell, "nwell", logic_x - 0.5, y_ntap - 0.18, x_logic2 + 0.5, y_pmos + 0.84 + 0.5)
-    trimdac_tap_li(cell, logic_x - 0.3, y_tie, x_logic2 + 0.3, y_tie + 0.41)
+    tap(cell, logic_x - 0.3, y_tie, x_logic2 + 0.3, y_tie + 0.41, "p", metal=False)
     for part in logic:
         rect(cell, "m1", part["vss"] - 0.13, part["top"], part["vss"] + 0.13, height - rail + 0.2)
 
