@@ -103,3 +103,6 @@ On the extracted core the rejection at 250 kHz fell from 83 to 92 dB on the sche
 
 ## Trim operating point that fell back to a transient
 In the sign-off run of `.ci/run` on commit 7ceeab9, mismatch sample 13 of the trim bench found no operating point at code 32: dynamic gmin stepping, true gmin stepping and source stepping all failed within ngspice's default 100 Newton iterations, and ngspice fell back to a transient operating point, which the trim procedure refuses. The same deck run by hand converged by true gmin stepping with itl1 = 300, at the output the transient had reached (-0.470 against -0.469 V). The trim decks now set itl1 = 300.
+
+## Overlapping via arrays at the rail joins
+The first assembly joined the blocks' supply rails with metal straps whose via1 arrays overlapped the rails' own arrays at other positions. The merged cuts were no longer rectangles and sat closer than the via spacing (via.1a and via.2 in KLayout's deck). The straps now carry vias only where the rails have none, in the channel between the blocks and outside each block's edge.
