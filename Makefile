@@ -4,7 +4,7 @@ CONFIG := signoff/ullsift.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-png test response signoff sim crossings clean trim-range
+.PHONY: all layout layout-png test response signoff sim crossings clean trim-range model-spectra model-trim
 
 all: layout
 
@@ -33,6 +33,12 @@ trim-range: layout
 
 crossings: layout
 	$(PYTHON) tools/crossings.py
+
+model-spectra: layout
+	$(PYTHON) tools/model_records.py spectra
+
+model-trim: layout
+	$(PYTHON) tools/model_records.py trim
 
 clean:
 	rm -rf build

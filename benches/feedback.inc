@@ -1,4 +1,6 @@
 * feedback networks of phase 1, phase 2 and rst around the core
+* The including deck adds the C1, C2 and C3 arrays, lumped from benches/arrays.inc or
+* as the unit instances that the model's characteriser writes.
 * supplies, references and bias
 vdd vdd 0 {vdd}
 vcm vcm 0 dc 0.9 ac 0
@@ -37,9 +39,6 @@ xs5p c3lp sump ph2 ph2b vdd 0 tgate
 xs6p c3lp vcmi ph1 ph1b vdd 0 tgate
 xs8p c3rp vcmi ph1 ph1b vdd 0 tgate
 xs9p sump vcmi tie tieb vdd 0 tgate
-xc1p c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xc2p sump outp sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
-xc3p c3lp c3rp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xs7p outp c3rp ph2 ph2b vdd 0 bootsw_est
 
 * n network
@@ -50,9 +49,6 @@ xs5n c3ln sumn ph2 ph2b vdd 0 tgate
 xs6n c3ln vcmi ph1 ph1b vdd 0 tgate
 xs8n c3rn vcmi ph1 ph1b vdd 0 tgate
 xs9n sumn vcmi tie tieb vdd 0 tgate
-xc1n c1rn c1ln sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xc2n sumn outn sky130_fd_pr__cap_mim_m3_1 w=36.93 l=36.93
-xc3n c3ln c3rn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xs7n outn c3rn ph2 ph2b vdd 0 bootsw_est
 
 * DC paths for the floating summing nodes, open at the loop's frequencies

@@ -1,5 +1,6 @@
 * schematic leaves of the core in the phase-1, phase-2 and rst networks
 .include benches/feedback.inc
+.include benches/arrays.inc
 
 * OTA, CMFB and trim DAC
 xota yp yn out1a out1b outp outn yctl vbref iota vdd 0 ota

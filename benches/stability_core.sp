@@ -9,6 +9,7 @@ stability of the core alone, differential loop in the phase-1 and phase-2 networ
 .include spice/bootsw_est.spice
 
 .include benches/feedback.inc
+.include benches/arrays.inc
 
 * core, summing-node pins on the OTA side of the break
 xcore yn yp outp outn vcm ph1 ph1b ph2 ph2b rst rstb t0 t1 t2 t3 t4 t5 iota icmfb idac vdd 0 core

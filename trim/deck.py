@@ -47,6 +47,30 @@ def design_files(root, netlist):
     return files
 
 
+# A deck that moves its own temperature (option temp) names every temperature it runs at.
+def run_ngspice(folder, stem, text, temp, report):
+    """Output of ngspice on the deck text, written to folder as stem.sp, with its log as stem.log."""
+    folder = Path(folder)
+    deck = folder / f"{stem}.sp"
+    log = folder / f"{stem}.log"
+    deck.write_text(text)
+    started = time.monotonic()
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    out = log.read_text(errors="replace")
+    report(f"{stem} ran in {time.monotonic() - started:.1f} s")
+    if result.returncode != 0:
+        raise TrimError(f"ngspice exited with {result.returncode}, see {log}")
+    failure = FAILURE.search(out)
+    if failure:
+        raise TrimError(f"ngspice reports {failure.group(0).strip()!r}, see {log}")
+    expected = {float(value) for value in (temp if isinstance(temp, (tuple, list, set)) else (temp,))}
+    temps = {float(value) for value in ANALYSIS_TEMP.findall(out)}
+    if temps != expected:
+        raise TrimError(f"analysis ran at {sorted(temps)} C, expected {sorted(expected)} C, see {log}")
+    return out
+
+
 def parse_dc(text):
     """(vdiff, vcm_out) from the printed trim_vdiff and trim_vcm of one operating point."""
     if TRANSIENT_OP in text:
@@ -125,24 +149,7 @@ class Bench:
         return f"{self.runs:02d}_{stem}"
 
     def run(self, stem, text, temp):
-        deck = self.folder / f"{stem}.sp"
-        log = self.folder / f"{stem}.log"
-        deck.write_text(text)
-        started = time.monotonic()
-        with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=output, stderr=subprocess.STDOUT)
-        out = log.read_text(errors="replace")
-        self.report(f"{stem} ran in {time.monotonic() - started:.1f} s")
-        if result.returncode != 0:
-            raise TrimError(f"ngspice exited with {result.returncode}, see {log}")
-        failure = FAILURE.search(out)
-        if failure:
-            raise TrimError(f"ngspice reports {failure.group(0).strip()!r}, see {log}")
-        temps = {float(value) for value in ANALYSIS_TEMP.findall(out)}
-        if temps != {float(temp)}:
-            raise TrimError(f"analysis ran at {sorted(temps)} C, expected {temp} C, see {log}")
-        return out
+        return run_ngspice(self.folder, stem, text, temp, self.report)
 
     def dc(self, code):
         control = [
