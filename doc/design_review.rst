@@ -174,3 +174,18 @@ row names another run.
      - headroom bench, on the schematic leaves ota, cmfb and trimdac, which
        stay listed in signoff/ullsift.toml for it (note beside the headroom
        row)
+   * - P5
+     - The model had no trim input and no rst state, so the trim procedure
+       could not run on it, and the residual's causes (the DAC's step, DNL and
+       drift) were missing from the many-seed run.
+     - high
+     - The model takes the six trim pins and rst. The characteriser measures
+       the input-referred correction of all 64 codes on the extracted core at
+       the bench's corner, and the span at -40 and 125 C for the temperature
+       coefficient. In rst the model gives the OTA's open-loop response to its
+       offset and the correction, whose sign the trim search reads.
+     - tests/test_model.py (rst sign over seven codes at two temperatures);
+       the model bench, which writes the table at every corner;
+       ``make model-trim`` (doc/model_trim.md), which runs the search and
+       refinement of trim/ on the model with the DAC tables of 30 mismatch
+       samples

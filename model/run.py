@@ -114,6 +114,7 @@ def read_record(path, rows=None):
 def simulate(binary, params_path, folder, rows=None, **plusargs):
     """Run the testbench once and return its rows, see read_record()."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     out = folder / "ullsift_model.txt"
     out.unlink(missing_ok=True)
     if rows is None and "codes" not in plusargs:

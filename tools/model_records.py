@@ -29,7 +29,8 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def report(line):
-    print(f"model-records: {line}", flush=True)
+    sys.stdout.write(f"model-records: {line}\n")
+    sys.stdout.flush()
 
 
 def tree_state():

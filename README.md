@@ -85,19 +85,24 @@ The schematic column comes from the same benches run with the core's schematic, 
 
 ## Model
 
-model/ullsift.sv is a real-number SystemVerilog model of the filter for Icarus Verilog (`iverilog -g2012`). On each rising clk it applies the phase-2 charge balance of the summing node with the unit counts of C1, C2 and C3 and the summing node's parasitic Cp, with the OTA's static curve vsat tanh(A verr / vsat), its offset and the trim correction trim_step (code - 31.5) at its input. The step then settles over the phase-2 width t2, slew-limited at sr while the remaining step is larger than sr tau, and linearly with tau = 1 / (2 pi beta GBW) after that, where beta = (C2 + C3) / (C1 + C2 + C3 + Cp). The result is held through phase 1, where the ADC reads it. While rst is high the output is the OTA's open-loop response to its own offset and the trim correction, whose sign the trim search reads.
+model/ullsift.sv is a real-number SystemVerilog model of the filter for Icarus Verilog (`iverilog -g2012`). On each rising clk it applies the phase-2 charge balance of the summing node with the unit counts of C1, C2 and C3 and the summing node's parasitic Cp. The OTA's error voltage is vos + trim(code) - vx, and the OTA's measured DC transfer curve sets the output through its inverse, verr = curve1 v + curve2 v^2 + ... + curve9 v^9, up to the swing where the fit ends. The step then settles over the phase-2 time t2, at the slew rate sr while the remaining step is larger than the linear range, and after that as a two-pole loop with the measured crossover frequency and phase margin. The result is held through phase 1, where the ADC reads it. While rst is high the output is the OTA's open-loop response to its own offset and the trim correction, whose sign the trim search reads.
 
-The parameters come from a text file named by `+params=FILE`, one `name value` pair a line:
+The parameters come from a text file named by `+params=FILE`, one `name value` pair a line. The model bench writes it at each corner from block runs on the extracted core (model/characterise.py):
 
-| Name | Meaning |
-|---|---|
-| c1, c2, c3 | unit counts of the capacitor arrays |
-| cp | summing-node parasitic, in units |
-| gain, gbw, sr | OTA DC gain, gain-bandwidth (Hz) and slew rate (V/s) |
-| t2 | phase-2 width (s) |
-| vos, vsat, trim_step | OTA input offset, output swing of the static curve and trim step at the OTA input (V) |
+| Name | Meaning | How it is measured |
+|---|---|---|
+| c1, c2, c3 | unit counts of the arrays | counted in the ullsift netlist by the nets that the units join, p and n sides must agree |
+| cp | summing-node parasitic, in units | from the feedback factor of the phase-2 loop at 1 MHz, beta = (c2 + c3) / (c1 + c2 + c3 + cp) |
+| vos | OTA offset at mid-scale (V) | mean of the input-referred offsets at codes 31 and 32 in the rst state |
+| curve1 to curve9, swing | inverse DC transfer curve (V) | DC sweep of the core in the rst state with the summing nodes tied, fitted over the output range where the gain stays above a tenth of its peak |
+| crossover, margin | loop crossover (Hz) and phase margin (deg) | loop gain of the phase-2 network at code 32, double injection as in the stability benches |
+| sr | slew rate of the differential output (V/s) | a large step in the static phase-2 network, steepest 1 ns slope between 20 and 80% of the transition |
+| t2 | phase-2 time (s) | the clock generator alone, from the later of ph2 and ph2e rising to ph2e falling, at vdd/2 |
+| trim0 to trim63, trim_tc, temp | correction of each code (V), its temperature coefficient (1/K), the temperature of the run (C) | offsets of all 64 codes in the rst state, and the span at -40 and 125 C |
 
-Every name is required, and a missing file, a missing or unknown name or a value that does not parse stops the run. tests/test_model.py checks the model against answers known without it: the ideal first-order response at DC, 500 kHz and 2.5 MHz (gain and phase), a capacitor ratio off by a factor of two, the finite-gain DC error, a slew limit that raises the third harmonic, the open-loop sign in rst, and the bad parameter files. The characteriser that will write the parameters from each corner's block runs, and the model bench that compares the model with the transistors, are not built yet.
+Every name is required, and a missing file, a missing, repeated or unknown name, a value that does not parse and a curve that does not rise stop the run. tests/test_model.py checks the model against answers known without it: the ideal first-order response at DC, 500 kHz and 2.5 MHz, a capacitor ratio off by a factor of two, a swapped phase, settling against a numerical integration of the slewing two-pole loop, a slew limit whose triangle gives a third harmonic of -19.08 dBc, the finite-gain DC error, the third harmonic of a cubic curve, the open-loop sign in rst, and the bad parameter files. tests/test_characterise.py covers the characteriser's netlist reader and its fits on inputs with known answers.
+
+The model bench (`python3 -m model`, bench model in signoff/ullsift.toml) runs the characteriser, then the model, and then the whole filter on transistors with the response bench's stimulus, at each corner. It prints model.gain_error_db, the model's gain at 500 kHz relative to DC less the transistors', and model.sfdr_db, the SFDR of the model for a 1.6 Vpp tone of 41 cycles in 4096 samples (100.1 kHz). Only these two rows and the long records below come from the model. Every other figure in this README comes from transistors.
 
 ## Pins
 
@@ -118,13 +123,13 @@ Every name is required, and a missing file, a missing or unknown name or a value
 |---|---|
 | spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, bootsw_est, tgate |
 | layout/ | core.py, which draws the core (OTA, CMFB, trim DAC) with klayout.db |
-| model/ | ullsift.sv, the real-number SystemVerilog model of the filter, and its testbench |
+| model/ | ullsift.sv, the real-number SystemVerilog model of the filter and its testbench, the characteriser, the model runs and the model bench |
 | benches/ | ngspice decks, one a bench, and the crossings' configuration |
 | measure/ | post-processing of the transient benches (held samples, DFT, settling) |
 | trim/ | the production trim procedure, also run as the trim bench |
 | signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
 | tests/ | pytest tests of the measurements, the trim procedure and the model, and in tests/cases/ their inputs and the planted patches |
-| tools/ | the scripts behind `make crossings`, `make trim-range` and `make layout-png` |
+| tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim` and `make layout-png` |
 | doc/ | design review table, design failures, the long runs' records and the layout picture |
 
 ## Running it
@@ -141,12 +146,14 @@ Run the tests:
 
 `make layout` draws the core into build/layout/core.gds, and every target that simulates builds it first, because the whole-filter benches run its extracted netlist. `make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. The core (OTA, CMFB and trim DAC) has its own sign-off, `signoff run signoff/core.toml`: DRC, LVS, extraction, and a stability bench that runs the extracted core alone in its phase-1 and phase-2 networks. CI (`.ci/run`) installs the Python packages, draws the layout, runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any.
 
-Two longer runs are kept out of CI and their results are recorded in doc/:
+Four longer runs are kept out of CI and their results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | the block benches, the headroom bench and the settling bench at six crossings of process, supply, temperature and passives (about 11 minutes) | doc/crossings.md, generated |
 | `make trim-range` | the trim procedure on two copies with a planted offset at the OTA input that needs codes near 4 and 59 | doc/trim_range.md |
+| `make model-spectra` | the model bench at each corner, then a 4096-sample spectrum of the model at 1.6 Vpp with its largest spurs | doc/model_spectra.md, generated |
+| `make model-trim` | the model bench on 30 mismatch samples at tt, then the trim procedure on the model for 1000 offsets drawn from their spread | doc/model_trim.md, generated |
 
 ## Trim procedure
 

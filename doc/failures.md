@@ -106,3 +106,12 @@ In the sign-off run of `.ci/run` on commit 7ceeab9, mismatch sample 13 of the tr
 
 ## Overlapping via arrays at the rail joins
 The first assembly joined the blocks' supply rails with metal straps whose via1 arrays overlapped the rails' own arrays at other positions. The merged cuts were no longer rectangles and sat closer than the via spacing (via.1a and via.2 in KLayout's deck). The straps now carry vias only where the rails have none, in the channel between the blocks and outside each block's edge.
+
+## Feedback factor read with the common mode in it
+The characteriser first took the phase-2 feedback factor as |T/A| at 1 MHz from the p-side probes alone, with T the loop gain of the double injection and A the OTA's loaded gain. That reading carries the common-mode loop too, which at ff_cold peaks near 10 MHz and halved |T/A| at 1 MHz (0.298), so the summing node's parasitic came out as 31 units. The probes are now read as the differential half, (sump - sumn)/2 against (i(vdp) - i(vdn))/2, which gives 0.699 and 2.5 units at ff_cold, and 0.709 against 0.692 single-ended at tt (scratch runs of the characteriser on the extracted core).
+
+## Printed values broken by ngspice's notes
+ngspice writes some notes to stderr while it prints to stdout, and in the characteriser's logs a note landed inside a printed line, which then did not parse. The characteriser's decks now write their values to a file of their own with `print ... >> FILE`, and every log is still read for errors.
+
+## Operating points that need gmin stepping
+Plain Newton iteration never converges on the extracted core with the bias block, because of the replica subtraction that makes idac, so every operating point falls back to gmin stepping and takes 0.25 to 0.45 s. The characteriser's decks set `option noopiter` to go to gmin stepping at once, and fail if an operating point falls back to a transient operating point.
