@@ -50,16 +50,19 @@ def bench_run(corner, samples, out):
     (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SystemExit(f"model-records: signoff sim failed at {corner}, see {out.parent / (out.name + '.log')}")
-    folders = sorted(path.parent for path in (out / "spec" / "model").glob("*/params.txt"))
+    # A mismatch run also runs the nominal corner, in a folder of its own
+    pattern = f"{corner}_sample_*/params.txt" if samples else f"{corner}/params.txt"
+    folders = sorted(path.parent for path in (out / "spec" / "model").glob(pattern))
     if len(folders) != max(samples, 1):
         raise SystemExit(f"model-records: {len(folders)} parameter files at {corner}, expected {max(samples, 1)}")
     return folders
 
 
+# The command bench's output, stdout and stderr together
 def printed(folder):
-    log = folder / "run.log"
+    log = folder / "command.log"
     if not log.is_file():
-        raise SystemExit(f"model-records: no run.log in {folder}")
+        raise SystemExit(f"model-records: no command.log in {folder}")
     return {name: float(value) for name, value in FIGURE.findall(log.read_text())}
 
 
