@@ -1,0 +1,1 @@
+"""Ullsift control logic benches"""
