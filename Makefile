@@ -4,9 +4,9 @@ CONFIG := signoff/ullsift.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-png test response signoff sim crossings clean trim-range model-spectra model-trim
+.PHONY: all layout layout-png test response signoff sim crossings clean trim-range model-spectra model-trim logic flow
 
-all: layout
+all: layout logic flow
 
 layout: build/layout/core.gds
 
@@ -19,26 +19,34 @@ layout-png: build/layout/core.gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-response: layout
+response: layout logic
 	signoff sim $(CONFIG) response --corner tt
 
-sim: layout
+sim: layout logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff: layout
+signoff: all
 	signoff run $(CONFIG)
 
-trim-range: layout
+trim-range: layout logic
 	$(PYTHON) tools/trim_range.py
 
-crossings: layout
+crossings: layout logic
 	$(PYTHON) tools/crossings.py
 
-model-spectra: layout
+model-spectra: layout logic
 	$(PYTHON) tools/model_records.py spectra
 
-model-trim: layout
+model-trim: layout logic
 	$(PYTHON) tools/model_records.py trim
+
+logic:
+	$(PYTHON) tools/cell_blackboxes.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "tcl flow/logic.tcl build/logic rtl/sky130_fd_sc_hd_spice_order.v"
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

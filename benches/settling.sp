@@ -12,9 +12,8 @@ vstn sn vcm pwl(0 0.4 2.5u 0.4 2.501u -0.4 3.7u -0.4 3.701u 0.4)
 rinp inp sp 1k
 rinn inn sn 1k
 
-* 10 MHz clock with real edges, rst low, mid-scale trim
+* 10 MHz clock with real edges, mid-scale trim
 vclk clk 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-vrst rst 0 0
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -28,9 +27,28 @@ cln outn 0 2p
 
 xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
 
+* control logic, reset for the first 100 ns, and the ADC's strobe input
+vreset reset 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+xctrl clk reset rst strobe vdd 0 ctrl
+cstrobe strobe 0 20f
+
 .control
-save v(outp) v(outn) v(clk)
+save v(outp) v(outn) v(clk) v(strobe) v(xdut.ph2) v(rst)
 tran 0.1n 5u 0 0.25n
+
+* strobe's fall at vdd/2 ahead of ph2 leaving ground (50 mV), worst of ten strobes
+meas tran vhigh max v(clk)
+let half = vhigh/2
+let lead = 1
+foreach number 1 2 3 4 5 6 7 8 9 10
+  meas tran fall when v(strobe)=$&half fall=$number td=0.5u
+  meas tran rise when v(xdut.ph2)=0.05 rise=1 td=$&fall
+  if rise - fall < lead
+    let lead = rise - fall
+  end
+end
+let strobe_lead_ns = lead*1e9
+print strobe_lead_ns
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(outp)-v(outn) v(clk)

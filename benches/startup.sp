@@ -10,9 +10,8 @@ iib ibias 0 pwl(0 0 1u 10u)
 rinp inp vcm 1k
 rinn inn vcm 1k
 
-* clock from the start, rst low, mid-scale trim
+* clock from the start, mid-scale trim
 vclk clk 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)
-vrst rst 0 0
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -24,6 +23,11 @@ clp outp 0 2p
 cln outn 0 2p
 
 xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
+
+* control logic from its power-up state, with the chip's reset not asserted
+vreset reset 0 0
+xctrl clk reset rst strobe vdd 0 ctrl
+cstrobe strobe 0 20f
 
 .control
 save v(outp) v(outn) v(vcm) v(clk)

@@ -108,10 +108,12 @@ row names another run.
    * - S2
      - The ADC strobe has no pin and no defined edge, and can race phase 2.
      - medium
-     - Not built yet. The logic must give the strobe a pin, state that the ADC
-       holds on its fall, gate it with clk low and show at the slow corner that
-       it falls before ph2 rises.
-     - signoff/pending (logic)
+     - The strobe has its own pin and the ADC holds on its fall. rtl/ctrl.sv
+       gates it with clk low, so it falls as clk rises, and the flow bounds the
+       path from clk to strobe by 1.5 ns.
+     - row strobe_lead (settling bench, control logic as synthesised on the
+       kit's cells, at every corner); the logic bench's check that the strobe
+       falls on the rising clk edge; fault strobe_ungated
    * - S3
      - The rst common-mode loop used by the trim is not in the stability bench.
        The first circuit had 39 degrees there, because the rst amplifier's gm
@@ -174,6 +176,16 @@ row names another run.
      - headroom bench, on the schematic leaves ota, cmfb and trimdac, which
        stay listed in signoff/ullsift.toml for it (note beside the headroom
        row)
+   * - P4
+     - Yosys's write_spice connects each cell by the port order of the module
+       it has read, and the kit's Verilog order differs from its SPICE
+       subcircuits' (nand2_1), so the logic would be silently miswired.
+     - high
+     - tools/cell_blackboxes.py types out blackbox modules in the SPICE order
+       with the power pins from the kit's .subckt lines, and the synthesis
+       script reads the mapped netlist back against them before write_spice.
+     - tests/test_gates.py (every instance's nodes against Yosys's own
+       netlist, and a swapped port in a copy of the blackboxes must fail)
    * - P5
      - The model had no trim input and no rst state, so the trim procedure
        could not run on it, and the residual's causes (the DAC's step, DNL and

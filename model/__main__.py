@@ -9,25 +9,14 @@ from measure.response import measure as measure_response
 from measure.waveform import MeasureError
 from model import run
 from model.characterise import characterise, write_parameters
-from trim.deck import design_files, run_ngspice
+from trim.deck import design_files, environment, run_ngspice
 from trim.search import TrimError
 
 TONE_DECK = "benches/response.inc"
 
 
-class BenchError(Exception):
-    pass
-
-
 def report(line):
     print(f"model: {line}", file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 # Whole filter on transistors with the response bench's stimulus, so that both gains
@@ -81,7 +70,7 @@ def bench():
 def main():
     try:
         bench()
-    except (BenchError, MeasureError, TrimError, run.ModelError) as error:
+    except (MeasureError, TrimError, run.ModelError) as error:
         report(f"failed: {error}")
         return 1
     return 0

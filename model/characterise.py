@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from measure.waveform import MeasureError, crossings, read_record
-from trim.deck import TRANSIENT_OP, design_files, run_ngspice, subcircuits
+from trim.deck import TRANSIENT_OP, design_files, printed_values, run_ngspice, subcircuits
+from trim.deck import environment as signoff_environment
 from trim.search import BITS, TOP_CODE, TrimError
 
 CURVE_ORDER = 9
@@ -188,21 +189,7 @@ def converged(text):
 
 
 def read_values(text, names):
-    """Values of the scalars that the deck printed as `name = value`, each exactly once."""
-    converged(text)
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", text, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise CharacteriseError(f"{len(found)} lines of {name} in the ngspice output")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise CharacteriseError(f"unparsable {name} {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise CharacteriseError(f"{name} is {found[0]}")
-        values[name] = value
-    return values
+    return printed_values(text, names, CharacteriseError)
 
 
 def read_sweep(path, scale, keys):
@@ -753,10 +740,7 @@ def report(line):
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise CharacteriseError(f"{name} is not set")
-    return value
+    return signoff_environment(name, CharacteriseError)
 
 
 def main():

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from trim.deck import Bench
+from trim.deck import Bench, environment
 from trim.search import TOP_CODE, VCM, TrimError, checked, refine, search
 
 DRIFT_CORNERS = ((-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98))
@@ -17,13 +17,6 @@ def report(line):
 
 def figure(value, digits):
     return f"{round(value, digits) + 0.0:.{digits}f}"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
 
 
 def trim():

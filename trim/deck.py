@@ -1,6 +1,7 @@
 """Trim decks and ngspice runs"""
 
 import math
+import os
 import re
 import subprocess
 import time
@@ -71,23 +72,36 @@ def run_ngspice(folder, stem, text, temp, report):
     return out
 
 
-def parse_dc(text):
-    """(vdiff, vcm_out) from the printed trim_vdiff and trim_vcm of one operating point."""
+def environment(name, error=TrimError):
+    value = os.environ.get(name)
+    if not value:
+        raise error(f"{name} is not set")
+    return value
+
+
+def printed_values(text, names, error=TrimError):
+    """Values that a deck printed as `name = value`, each exactly once, from an operating point that converged."""
     if TRANSIENT_OP in text:
-        raise TrimError("the operating point did not converge and fell back to a transient op")
-    values = []
-    for name in ("trim_vdiff", "trim_vcm"):
-        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        raise error("an operating point did not converge and fell back to a transient op")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", text, re.MULTILINE | re.IGNORECASE)
         if len(found) != 1:
-            raise TrimError(f"{len(found)} lines of {name} in the ngspice output")
+            raise error(f"{len(found)} lines of {name} in the ngspice output")
         try:
             value = float(found[0])
         except ValueError:
-            raise TrimError(f"unparsable {name} {found[0]!r}") from None
+            raise error(f"unparsable {name} {found[0]!r}") from None
         if not math.isfinite(value):
-            raise TrimError(f"{name} is {found[0]}")
-        values.append(value)
-    return tuple(values)
+            raise error(f"{name} is {found[0]}")
+        values[name] = value
+    return values
+
+
+def parse_dc(text):
+    """(vdiff, vcm_out) from the printed trim_vdiff and trim_vcm of one operating point."""
+    values = printed_values(text, ("trim_vdiff", "trim_vcm"))
+    return values["trim_vdiff"], values["trim_vcm"]
 
 
 def held_offset(path):

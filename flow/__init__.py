@@ -1,0 +1,1 @@
+"""Flow bench for the control logic"""

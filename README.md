@@ -104,6 +104,10 @@ Every name is required, and a missing file, a missing, repeated or unknown name,
 
 The model bench (`python3 -m model`, bench model in signoff/ullsift.toml) runs the characteriser, then the model, and then the whole filter on transistors with the response bench's stimulus, at each corner. It prints model.gain_error_db, the model's gain at 500 kHz relative to DC less the transistors', and model.sfdr_db, the SFDR of the model for a 1.6 Vpp tone of 41 cycles in 4096 samples (100.1 kHz). Only these two rows and the long records below come from the model. Every other figure in this README comes from transistors.
 
+## Control logic
+
+rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an output flop on the falling clk edge, so rst falls at the start of a phase 1, and gives the ADC a strobe in phase 1 of every fourth cycle once rst is low. The strobe is gated with clk low, so it falls as clk rises, ahead of ph2. It is verified in Icarus around the model by rtl/ctrl_tb.sv (self-checking) and rtl/ctrl_reset_tb.sv (unknown outputs after reset), run as the logic bench (`python3 -m logic`). `make logic` synthesises it on the kit's sky130_fd_sc_hd cells and writes a SPICE netlist, which runs with the whole filter on transistors in the settling and startup benches. The settling bench holds the strobe's fall ahead of ph2 at every corner (row strobe_lead). `make flow` takes it through the stock OpenROAD flow, and the flow bench (`python3 -m flow`) times the result again at the slow and fast corners with a 5% derate. flow/README.md gives the details.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -111,7 +115,8 @@ The model bench (`python3 -m model`, bench model in signoff/ullsift.toml) runs t
 | inp, inn | input | differential input, up to 1.6 Vpp around 0.9 V, from 1 kOhm |
 | outp, outn | output | filter output around vcm, 2 pF ADC sampling capacitance per side |
 | clk | input | 10 MHz clock, low is phase 1 (sample and hold), high is phase 2 (transfer) |
-| rst | input | high ties the summing nodes to vcmi and closes a DC common-mode loop |
+| reset | input | asynchronous, high asserts rst at once, rst is released through a synchroniser at the third falling clk edge after reset falls (a phase-1 start) |
+| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low, falls as clk rises, and the ADC holds on its fall |
 | trim0 to trim5 | input | static offset trim code, trim5 is the MSB, raising the code raises v(outp) - v(outn) |
 | ibias | input | 10 uA bias current sunk from the pin |
 | vcm | input | 0.9 V output common-mode reference |
