@@ -1,8 +1,9 @@
 """Control logic simulations"""
 
 import re
-import subprocess
 from pathlib import Path
+
+from model.run import failure, icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 CTRL = ROOT / "rtl" / "ctrl.sv"
@@ -44,12 +45,7 @@ def build(folder, top, sources):
     binary = Path(folder) / f"{top}.vvp"
     binary.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(path) for path in sources]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise LogicError("iverilog is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"iverilog ran longer than {TIMEOUT} s on {top}") from None
+    result = icarus(command, LogicError, top, TIMEOUT)
     if result.returncode != 0 or not binary.is_file():
         raise LogicError(f"iverilog failed on {top}:\n{result.stdout}{result.stderr}".rstrip())
     return binary
@@ -59,22 +55,12 @@ def simulate(binary, plusargs=()):
     """Run a compiled bench and return its output and the log written beside it."""
     binary = Path(binary)
     command = ["vvp", "-n", str(binary)] + list(plusargs)
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise LogicError("vvp is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"vvp ran longer than {TIMEOUT} s on {binary.stem}") from None
-    output = result.stdout + result.stderr
+    result = icarus(command, LogicError, binary.stem, TIMEOUT)
     log = binary.with_suffix(".log")
-    log.write_text(output)
-
-    lines = [line.strip() for line in output.splitlines()]
-    failed = [number for number, line in enumerate(lines) if line.startswith(("FATAL", "ERROR"))]
-    if result.returncode != 0 or failed:
-        shown = lines[failed[0]:failed[0] + 3] if failed else [line for line in lines if line][-4:]
-        raise LogicError(f"vvp exited with code {result.returncode} on {binary.stem}: "
-                         + " | ".join(shown) + f" (log in {log})")
+    log.write_text(result.stdout + result.stderr)
+    shown = failure(result)
+    if shown:
+        raise LogicError(f"vvp exited with code {result.returncode} on {binary.stem}: {shown} (log in {log})")
     return result.stdout, log
 
 

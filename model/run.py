@@ -39,15 +39,31 @@ class ModelError(Exception):
     pass
 
 
+def icarus(command, error, what, timeout=TIMEOUT):
+    """Run iverilog or vvp, with a missing tool or a time-out raised as `error`."""
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise error(f"{command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise error(f"{command[0]} ran longer than {timeout} s on {what}") from None
+
+
+def failure(result):
+    """The lines that show why a vvp run failed, or None when it ran clean."""
+    lines = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.strip()]
+    failed = [number for number, line in enumerate(lines) if line.startswith(("FATAL", "ERROR"))]
+    if result.returncode == 0 and not failed:
+        return None
+    return " | ".join(lines[failed[0]:failed[0] + 3] if failed else lines[-4:])
+
+
 def build(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "ullsift_model.vvp"
     command = ["iverilog", "-g2012", "-s", TOP, "-o", str(binary), str(SOURCE)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise ModelError("iverilog is not installed") from None
+    result = icarus(command, ModelError, SOURCE.name)
     if result.returncode != 0 or not binary.is_file():
         raise ModelError(f"iverilog failed on {SOURCE.name}:\n{result.stdout}{result.stderr}")
     return binary
@@ -121,17 +137,10 @@ def simulate(binary, params_path, folder, rows=None, **plusargs):
         rows = int(plusargs.get("cycles", DEFAULT_CYCLES))
     command = ["vvp", "-n", str(binary), plusarg("params", params_path), plusarg("out", out)]
     command += [plusarg(name, value) for name, value in plusargs.items()]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise ModelError("vvp is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"vvp ran longer than {TIMEOUT} s") from None
-    lines = [line.strip() for line in (result.stdout + result.stderr).splitlines() if line.strip()]
-    failed = [number for number, line in enumerate(lines) if line.startswith(("FATAL", "ERROR"))]
-    if result.returncode != 0 or failed:
-        shown = lines[failed[0]:failed[0] + 3] if failed else lines[-4:]
-        raise ModelError(f"vvp exited with code {result.returncode}: " + " | ".join(shown))
+    result = icarus(command, ModelError, binary.name)
+    shown = failure(result)
+    if shown:
+        raise ModelError(f"vvp exited with code {result.returncode}: {shown}")
     return read_record(out, rows)
 
 

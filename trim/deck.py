@@ -12,7 +12,7 @@ from measure.waveform import MeasureError, held_record
 from trim.search import BITS, DC_GAIN, VCM, TrimError, final_value
 
 RELEASE = 0.2e-6
-STOP = 1.7e-6
+STOP = 1.0e-6
 PAIRS = 4
 CONFIG = "signoff/ullsift.toml"
 TOP_FILES = ("spice/core.spice", "spice/ullsift.spice")

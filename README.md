@@ -162,4 +162,4 @@ Four longer runs are kept out of CI and their results are recorded in doc/:
 
 ## Trim procedure
 
-With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.7 us (1.5 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C, and stopping at 1.7 us rather than 2.5 us moved the offsets by less than 0.03 mV (records of an earlier sign-off run, cut short and read again). The code is moved by the measured offset over the 0.52 mV step, and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure.
+With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.0 us (0.8 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C. The 180 transients of the trim bench in the sign-off run of `.ci/run` on commit 8915ca3, which stopped at 1.7 us, were cut at 1.0 us and read again, and the offsets moved by 0.062 mV at most (0.022 mV rms), against the 0.24 mV between the worst trimmed offset and its limit. The code is moved by the measured offset over the 0.52 mV step, and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure.

@@ -115,3 +115,9 @@ ngspice writes some notes to stderr while it prints to stdout, and in the charac
 
 ## Operating points that need gmin stepping
 Plain Newton iteration never converges on the extracted core with the bias block, because of the replica subtraction that makes idac, so every operating point falls back to gmin stepping and takes 0.25 to 0.45 s. The characteriser's decks set `option noopiter` to go to gmin stepping at once, and fail if an operating point falls back to a transient operating point.
+
+## Strobe path through a delay buffer
+In the first flow run of the control logic the stock port buffering put a clkdlybuf4s15_1 on the strobe output, which added about half a nanosecond to the path from clk to strobe, the path that must stay inside the clock generator's least non-overlap of 1.5 ns. The flow now names sky130_fd_sc_hd__buf_4 as the port buffer (flow/config.mk), and the slow corner's derated slack on that path is 0.416 ns (flow bench, `make flow` on the work tree before commit 0e58e16).
+
+## Sign-off over its time budget
+The first whole run with the model bench took 32.7 minutes (`.ci/run` on commit 8915ca3), and the settling and startup benches had not run in it, because the control logic's cell named its gate-level netlist under `netlist`, which the sign-off run does not take as the cell's schematic (it names it under `schematic` now). The trim bench took 127 of the 218 CPU minutes of the specification's runs, 89% of it in its six confirming transients a sample, each 1.7 us long. Those 180 records, cut at 1.0 us and read again with the same extrapolation, moved the offsets by 0.062 mV at most, so the confirming transient now stops at 1.0 us, which saves about 50 CPU minutes. The model bench is listed second, beside the response bench, so that its five long runs start early and the trim bench's samples fill the cores around them.
