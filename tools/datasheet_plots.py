@@ -89,7 +89,8 @@ def step_plot(spec, output):
 # Offsets before and after trim over the mismatch samples
 def trim_offsets(spec):
     before, after = [], []
-    for log in sorted((spec / "trim").glob("tt_sample_*/command.log")):
+    logs = (spec / "trim").glob("tt_sample_*/command.log")
+    for log in sorted(logs, key=lambda path: int(path.parent.name.rsplit("_", 1)[1])):
         text = log.read_text()
         figures = printed(log)
         measured = {int(code): float(value) for code, value in FILTER_OFFSET.findall(text)}
@@ -116,7 +117,7 @@ def offset_plot(spec, output):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     samples = np.arange(1, len(after) + 1)
     axes.plot(samples, before, "o", markersize=4, color="0.6", label="code 32 (estimated)")
-    axes.plot(samples, after, "o", markersize=4, color="0.1", label="after trim")
+    axes.plot(samples, after, "o", markersize=4, color="0.1", label="after trim, magnitude")
     axes.axhspan(-0.5, 0.5, color="0.9", zorder=0)
     axes.set_xlabel("mismatch sample")
     axes.set_ylabel("offset at the filter input (mV)")

@@ -28,35 +28,39 @@ The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS in
 
 ## Results
 
-The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says. Every figure comes from one run of `.ci/run` on commit fd39fd7, in a fresh clone with an empty HOME on an idle 8-core machine, which took 23.2 minutes (the whole filter's sign-off 22.4 minutes, the core's 42 s). Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff.
+The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit e75b446, in a fresh clone with an empty HOME on an idle 8-core machine, which took 33.9 minutes, over the 30 minutes that CI aims at (the whole filter's specification runs 30.6 minutes of it, the planted faults 1.8 minutes), and ended SIGNOFF PASS for both configurations. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
 
 | Figure | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.027 | -3.026 | -3.028 | -3.028 | -3.025 |
 | DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.020 | -0.025 | -0.018 | -0.017 | -0.037 |
-| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0016 | 0.0041 | 0.0039 | 0.0498 | 0.0032 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0016 | 0.0041 | 0.0031 | 0.0073 | 0.0033 |
 | Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 75.5 | 75.6 | 75.5 | 76.5 | 74.8 |
 | Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 71.3 | 74.4 | 81.7 | 68.7 | 66.1 |
 | Differential loop phase margin (deg) | at least 60 | schematic parts | 72.1 | 74.2 | 82.5 | 68.8 | 66.7 |
 | Common-mode loop phase margin (deg) | at least 45 | schematic parts | 109.8 | 113.5 | 116.2 | 106.8 | 105.8 |
-| Start-up to within 20 mV (us) | at most 5 | extracted core | 0.12 | 0.32 | 4.22 | 1.12 | 0.12 |
+| Start-up to within 20 mV (us) | at most 5 | extracted core, gate-level logic | 0.12 | 0.32 | 4.12 | 1.12 | 0.12 |
+| Strobe fall ahead of ph2 (ns) | at least 1 | gate-level logic, schematic clock generator | 3.57 | 4.81 | 4.39 | 2.87 | 3.58 |
+| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0001 | 0.0001 | -0.0003 | 0.0001 | -0.0001 |
 | Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 358 | 230 | 83 | 473 | 129 |
 | Trim correction drift over temperature (%) | at most 10 | schematic parts | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
 
 | Figure | Limit | Netlist | Result | Where |
 |---|---|---|---|---|
-| Offset after trim | at most 0.5 mV | extracted core | 0.259 mV | tt, worst of 30 samples (codes 11 to 43) |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.504 mV | tt, worst of 30 samples |
+| Offset after trim | at most 0.5 mV | extracted core | 0.230 mV | tt, worst of 30 samples (codes 11 to 43) |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.463 mV | tt, worst of 30 samples |
 | Supply rejection, mismatch | at least 46 dB | extracted core | 53.7 dB | tt, worst of 5 samples |
 | Power | at most 3 mW | extracted core | 2.33 mW | tt |
 | DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted core | -0.019 dB | ss_cold |
 | Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.140 LSB | tt, worst of 30 samples |
 | Input-referred noise (stretch) | at most 150 uV | schematic parts | 278 uV, unmet | tt, estimate |
-| SFDR on the model (stretch) | at least 70 dB | | not measured, no model yet |
+| SFDR on the model (stretch) | at least 70 dB | model | 96.3 dB | tt |
+| Control logic bench failures, unknown outputs after reset | 0 | RTL and model | 0, 0 | Icarus |
+| Flow violations, slack at slow and fast with 5% derate | 0, at least 0 ns | routed logic | 0, 0.416 ns, 0.304 ns | OpenSTA |
 
-"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles 16.4 mV below vcm at ss_cold and 16.6 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.22 us of the 5 us allowed. The worst settling error is the update whose final value lies nearest zero (40 mV), where an absolute error of 20 uV counts 0.050%. The worst mismatch sample rejects the supply ripple by 53.7 dB, above the 46 dB limit but below the 56 dB design target.
+"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles 16.4 mV below vcm at ss_cold and 16.6 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.12 us of the 5 us allowed. The worst mismatch sample rejects the supply ripple by 53.7 dB, above the 46 dB limit but below the 56 dB design target.
 
-The block benches, the headroom bench and the settling bench were run at six crossings of process, supply, temperature and passives by `make crossings` on the schematic core at commit 9f76cca, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model's characteriser and bench, the control logic and its flow run are not built yet, so their rows are open. signoff/pending lists every open row with its reason.
+The block benches, the headroom bench and the settling bench were run at six crossings of process, supply, temperature and passives by `make crossings` on the schematic core at commit 9f76cca, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
 
 ## Layout
 
@@ -129,17 +133,20 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, bootsw_est, tgate |
 | layout/ | core.py, which draws the core (OTA, CMFB, trim DAC) with klayout.db |
 | model/ | ullsift.sv, the real-number SystemVerilog model of the filter and its testbench, the characteriser, the model runs and the model bench |
+| rtl/ | ctrl.sv, the control logic, its self-checking testbench and reset test, and the generated SPICE-order blackboxes of the kit's cells |
+| logic/ | the logic bench, which runs the two Icarus testbenches |
+| flow/ | the synthesis script, the stock OpenROAD flow's configuration and constraints, and the flow bench |
 | benches/ | ngspice decks, one a bench, and the crossings' configuration |
 | measure/ | post-processing of the transient benches (held samples, DFT, settling) |
 | trim/ | the production trim procedure, also run as the trim bench |
 | signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
 | tests/ | pytest tests of the measurements, the trim procedure and the model, and in tests/cases/ their inputs and the planted patches |
-| tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim` and `make layout-png` |
+| tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim` and `make layout-png`, the generator of the kit's blackboxes, and the datasheet's curves and table |
 | doc/ | design review table, design failures, the long runs' records and the layout picture |
 
 ## Running it
 
-You need the sky130A PDK under $PDK_ROOT, ngspice, Magic, netgen, Icarus Verilog, Python 3.11 with numpy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every locked corner and mismatch sample and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+You need the sky130A PDK under $PDK_ROOT, ngspice, Magic, netgen, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, Python 3.11 with numpy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool: it runs every bench at every locked corner and mismatch sample and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
 Set up and run the main job, the whole filter's response at the typical corner:
 
@@ -149,7 +156,7 @@ Run the tests:
 
     make test
 
-`make layout` draws the core into build/layout/core.gds, and every target that simulates builds it first, because the whole-filter benches run its extracted netlist. `make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. The core (OTA, CMFB and trim DAC) has its own sign-off, `signoff run signoff/core.toml`: DRC, LVS, extraction, and a stability bench that runs the extracted core alone in its phase-1 and phase-2 networks. CI (`.ci/run`) installs the Python packages, draws the layout, runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any.
+`make layout` draws the core into build/layout/core.gds, and every target that simulates builds it first, because the whole-filter benches run its extracted netlist. `make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. The core (OTA, CMFB and trim DAC) has its own sign-off, `signoff run signoff/core.toml`: DRC, LVS, extraction, and a stability bench that runs the extracted core alone in its phase-1 and phase-2 networks. CI (`.ci/run`) installs the Python packages, draws the layout, synthesises the control logic and runs its flow (`make all`), runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any. The datasheet's curves and table are made from a sign-off run's records by `python3 tools/datasheet_plots.py build/signoff/ullsift/spec` (which needs matplotlib) and `python3 tools/datasheet_table.py build/signoff/ullsift/spec/values.csv --run NAME`.
 
 Four longer runs are kept out of CI and their results are recorded in doc/:
 

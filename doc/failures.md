@@ -121,3 +121,5 @@ In the first flow run of the control logic the stock port buffering put a clkdly
 
 ## Sign-off over its time budget
 The first whole run with the model bench took 32.7 minutes (`.ci/run` on commit 8915ca3), and the settling and startup benches had not run in it, because the control logic's cell named its gate-level netlist under `netlist`, which the sign-off run does not take as the cell's schematic (it names it under `schematic` now). The trim bench took 127 of the 218 CPU minutes of the specification's runs, 89% of it in its six confirming transients a sample, each 1.7 us long. Those 180 records, cut at 1.0 us and read again with the same extrapolation, moved the offsets by 0.062 mV at most, so the confirming transient now stops at 1.0 us, which saves about 50 CPU minutes. The model bench is listed second, beside the response bench, so that its five long runs start early and the trim bench's samples fill the cores around them.
+
+The run on commit e75b446 with the 1.0 us transients took 33.9 minutes and passed (SIGNOFF PASS for both configurations), still over the 30 minutes. The sign-off starts the benches in the order of the rows in the locked limits, so the model bench and the startup bench, whose ss_cold and ff_cold runs take 6 and 10 minutes, start after the trim and supply-rejection samples, about 23 minutes in, and end the run. The next levers are a shorter transistor tone in the model bench (DC levels and tone in one segment) and a shorter record in the startup bench.

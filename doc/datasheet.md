@@ -1,0 +1,148 @@
+# Ullsift datasheet
+
+Ullsift is a first-order switched-capacitor lowpass for the SKY130 PDK, built as a hard macro. It is a fully differential damped integrator clocked at 10 MS/s, with a 500 kHz pole set by a capacitor ratio, unity DC gain and a 6-bit offset trim. It is meant to sit between a current-sense front end and a SAR ADC that takes every fourth output (2.5 MS/s), and it gives the ADC its sample strobe. Its OTA is a two-stage Miller amplifier with a nulling resistor, a switched-capacitor CMFB and a trim DAC at its first stage, and the phases come from a NOR non-overlap clock generator.
+
+```
+                                   C2 (11 units)
+            1 kOhm           +-------||--------+
+ inp --/\/\--S1b--+--||--+---S4--+--S5--||--S7b-+
+             ph1  |  C1  |  ph2e | ph2e  C3 ph2 |
+                 S2      S3      |  (ph1: both  +-- outp -- ADC
+                 ph2     ph1e    |  plates to   |
+                vcmi    vcmi     |  vcmi)       |
+                              +--+-------------+|
+                              | ota + cmfb     +-+
+ inn ---- mirror image -------+ + trimdac      +---- outn -- ADC
+                              +----------------+
+ clk -- clockgen -- ph1 ph1e ph2 ph2e       clk, reset -- ctrl -- rst, strobe
+ ibias -- bias -- OTA, CMFB, trim DAC, vcmi      trim0..trim5 -- trimdac
+```
+
+Each output update obeys (C2 + C3) Vout[n] = C2 Vout[n-1] + C1 Vin[n-1/2], with C1 = C3 = 4 units and C2 = 11 units of 0.25 pF, so the pole is at z = 11/15 and the gain at 500 kHz is -3.03 dB below DC. The output is valid and held while clk is low (phase 1), and the ADC samples it on the fall of strobe.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, up to 1.6 Vpp around 0.9 V, from a 1 kOhm source |
+| outp, outn | output | filter output around vcm, for up to 2 pF of ADC sampling capacitance a side |
+| clk | input | 10 MHz clock; low is phase 1 (sample and hold), high is phase 2 (transfer) |
+| reset | input | asynchronous, active high; rst follows it at once and is released at the third falling clk edge after reset falls |
+| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low; the ADC holds on its fall |
+| trim0 to trim5 | input | static offset trim code, trim5 is the MSB; raising the code raises v(outp) - v(outn) |
+| ibias | input | 10 uA bias current sunk from the pin |
+| vcm | input | 0.9 V output common-mode reference |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 125 C |
+| Clock | 10 MHz, 50% duty cycle, edges of about 1 ns |
+| Bias current | 10 uA |
+| Input | 1.6 Vpp differential at most, common mode 0.8 to 1.0 V, 1 kOhm source |
+| Load | 2 pF a side on outp and outn, 20 fF on strobe |
+
+The figures below are judged at five corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with the passives high at ss and low at ff.
+
+## Figures
+
+<!-- figures begin -->
+| Figure | Limit | Least | Typical | Worst | Unit | Netlist |
+|---|---|---|---|---|---|---|
+| gain at 500 kHz relative to DC, whole filter on transistors with the extracted core | at least -3.35, at most -2.65 | -3.028 | -3.027 | -3.028 | dB | extracted core |
+| after a -0.8 to +0.8 V differential input step and back, the worst over 12 updates each of \|v(40 ns after the phase-2 start) - v(end of that phase 2)\| / \|v(end of that phase 2)\| | at most 0.1 | 0.00159 | 0.00159 | 0.00734 | % | extracted core, gate-level logic |
+| magnitude of the input-referred offset after trim at 27 C, 30 mismatch samples | at most 0.5 | 0.0006 |  | 0.23 | mV | extracted core |
+| largest input-referred offset magnitude over -40 to 125 C and 1.62 to 1.98 V with the 27 C trim code, 30 mismatch samples | at most 3 | 0.0532 |  | 0.4628 | mV | extracted core |
+| rejection of a 20 mVpp 250 kHz supply ripple at the differential output | at least 46 | 74.76 | 75.53 | 74.76 | dB | extracted core |
+| supply ripple rejection in each mismatch sample, 5 mismatch samples | at least 46 | 53.71 |  | 53.71 | dB | extracted core |
+| mean supply power with the clock running, bias current included | at most 3 | 2.326 | 2.326 | 2.326 | mW | extracted core |
+| model gain at 500 kHz less the transistor gain at 500 kHz, model parameters from this corner's block runs | at least -0.2, at most 0.2 | -0.0003 | 0.0001 | -0.0003 | dB | model and extracted core |
+| DC gain of the whole filter from +0.2 and -0.2 V differential DC levels; a negative (inverting) gain prints no figure | at least -0.1, at most 0.1 | -0.0201 | -0.0201 | -0.0201 | dB | extracted core |
+| DC gain of the whole filter at every corner; a negative gain prints no figure | at least -0.25, at most 0.25 | -0.0372 | -0.0201 | -0.0372 | dB | extracted core |
+| differential loop phase margin, worse of the two phase configurations, 2 pF load per side | at least 60 | 66.75 | 72.13 | 66.75 | deg | schematic parts |
+| common-mode feedback loop phase margin | at least 45 | 105.8 | 109.8 | 105.8 | deg | schematic parts |
+| time from the supply ramp's end until both outputs stay within 20 mV of the common-mode reference, from an all-zero state | at most 5 | 0.119 | 0.119 | 4.118 | us | extracted core, gate-level logic |
+| failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL and model (Icarus) |
+| outputs unknown after reset | at most 0 | 0 | 0 | 0 |  | RTL and model (Icarus) |
+| routing and DRC violations after the flow | at most 0 | 0 | 0 | 0 |  | routed logic (OpenSTA) |
+| worst setup or hold slack at the slow corner | at least 0 | 0.416 | 0.416 | 0.416 | ns | routed logic (OpenSTA) |
+| worst setup or hold slack at the fast corner | at least 0 | 0.3039 | 0.3039 | 0.3039 | ns | routed logic (OpenSTA) |
+| SFDR for a 1.6 Vpp tone of 41 cycles in 4096 samples at 100.1 kHz (stretch) | at least 70 | 96.26 | 96.26 | 96.26 | dB | model and extracted core |
+| input-referred noise estimated from .noise plus kT/C (stretch) | at most 150 | 277.9 | 277.9 | 277.9 | uV | schematic parts, estimate |
+| worst on-resistance of a vcmi-level transmission gate from 0.4 to 0.5 V | at most 300 | 56.34 | 123.1 | 245.9 | Ohm | schematic |
+| worst on-resistance of the bootstrapped switch from 0.4 to 1.4 V | at most 400 | 50.54 | 97.67 | 158.6 | Ohm | schematic |
+| shortest gap between the phase-1 and phase-2 families at vdd/2 | at least 1.5 | 1.75 | 2.144 | 1.75 | ns | schematic |
+| longest gap between the phase-1 and phase-2 families at vdd/2 | at most 3 | 1.75 | 2.146 | 2.742 | ns | schematic |
+| time from the ADC strobe's fall at vdd/2 to ph2 leaving ground (50 mV), worst of ten strobes, control logic as synthesised on the kit's cells | at least 1 | 2.872 | 3.569 | 2.872 | ns | extracted core, gate-level logic |
+| lead of the early phases' falling edges over the late phases' | at least 0.3 | 0.4636 | 0.5823 | 0.4636 | ns | schematic |
+| width of phase 2 with a 10 MHz 50% clock | at least 45 | 46.31 | 47.19 | 46.31 | ns | schematic |
+| OTA input common mode with the switched-capacitor load | at least 0.4, at most 0.5 | 0.4256 | 0.4484 | 0.4256 | V | schematic |
+| vcmi deviation 40 ns after each charge dump | at most 10 | 0.03438 | 0.06935 | 0.4344 | mV | schematic |
+| worst step of the trim DAC against its mean step | at most 0.25 | 0.0004104 | 0.0007972 | 0.003011 | LSB | schematic |
+| worst trim DAC step against its mean step in each mismatch sample, 30 mismatch samples | at most 0.25 | 0.02536 |  | 0.1403 | LSB | schematic |
+| largest change of idac over the input pair's gm from 27 C, over -40 to 125 C | at most 10 | 1.045 | 1.332 | 3.229 | % | schematic |
+| DC gain of the whole filter with the input common mode at 0.8 and 1.0 V | at least -0.25, at most 0.25 | -0.019 |  | -0.019 | dB | extracted core |
+| gain at 500 kHz relative to DC with the input common mode at 0.8 and 1.0 V | at least -3.35, at most -2.65 | -3.028 |  | -3.028 | dB | extracted core |
+| smallest VDS - VDSAT over the saturated devices of the OTA and CMFB, phase-1 hold at codes 0, 32 and 63 | at least 50 | 82.59 | 357.6 | 82.59 | mV | schematic parts |
+
+The table is generated by tools/datasheet_table.py from the values of the sign-off run of .ci/run on commit e75b446. Least and worst are taken over the five corners and, where the row names them, the mismatch samples, and worst is the value nearest the limit. Typical is the nominal tt run.
+<!-- figures end -->
+
+Every whole-filter figure comes from ngspice with the drawn core extracted by Magic (capacitance only) inside the schematic of the rest of the filter. "Schematic parts" are benches that instantiate the OTA, CMFB and trim DAC as schematics because they probe devices by name or cut a loop inside the core. The model figures come from the real-number model with the parameters that its characteriser measured at the same corner on the extracted core. The noise figure is an estimate from .noise on the phase-2 network plus kT/C, because ngspice has no periodic noise analysis.
+
+## Offset and trim
+
+The trim DAC moves the offset at the filter input by about 0.52 mV a code. On the tt model, whose trim table the characteriser measured on the extracted core, code 0 gives -16.37 mV and code 63 gives +16.39 mV, a range of 32.8 mV, and `make trim-range` found 32.6 mV on the transistors (doc/trim_range.md, commit fd39fd7). Trim runs at 27 C with rst high and clk low: the successive-approximation search reads the sign of the open-loop output, and a short clocked transient then confirms the code and its neighbour.
+
+| Offset at the filter input, 30 mismatch samples at tt | Result |
+|---|---|
+| Before trim, code 32 | -5.05 to +10.78 mV |
+| After trim at 27 C | 0.230 mV worst, limit 0.5 mV |
+| Same codes over -40 to 125 C and 1.62 to 1.98 V | 0.463 mV worst, limit 3 mV |
+| Codes chosen | 11 to 43 |
+
+The offset before trim is not simulated at code 32 for every sample. It is the offset measured at the chosen code, carried back to code 32 with the step that the sample's two confirming transients show. All three rows come from the trim bench in the sign-off run of .ci/run on commit e75b446. On the model, the same procedure run for 1000 offsets drawn from the measured spread leaves at most 0.301 mV (doc/model_trim.md). The trim transfer below is the model at tt.
+
+![Offset before and after trim](offset_trim.png)
+
+![Trim transfer](trim_transfer.png)
+
+## Response
+
+The filter passes DC at unity gain and puts its pole at 497.7 kHz. The model's curve below comes from the tt model, and the points are the transistors' gain at 500 kHz at each corner.
+
+![Frequency response](response.png)
+
+A full-scale step from -0.8 to +0.8 V differential and back settles each update to within 0.1% 40 ns into its phase 2. The record below is the settling bench at tt. The output changes at the start of each phase 2 and is held while clk is low.
+
+![Full-scale step](step.png)
+
+## Linearity
+
+On the model, a 1.6 Vpp differential tone at 100.1 kHz gives an SFDR of 96.3 dB at tt and 71.8 to 102.3 dB over the corners, with the third or fifth harmonic as the largest spur (doc/model_spectra.md, `make model-spectra` on commit 63a9fdc). The model's distortion comes from the OTA's measured DC transfer curve, its slew and its two-pole settling. The switches' own distortion is not in it. The model's gain at 500 kHz agrees with the transistors' within 0.0003 dB at every corner, and within 0.0014 dB over the 30 mismatch samples of `make model-trim`.
+
+## Area
+
+The drawn core (OTA, CMFB and trim DAC) measures 153.4 by 232.2 um, 35,626 um2. The rest of the macro is not drawn yet, so its area is an estimate of about 0.07 mm2, made up as follows.
+
+| Part | Area (um2) | Basis |
+|---|---|---|
+| Core | 35,626 | drawn |
+| C1, C2 and C3 arrays, 38 units | 7,500 | 4,623 um2 of MIM with spacing and a dummy ring |
+| Bias | 10,000 | 5,004 um2 of gate and resistor area and 2,186 um2 of MIM in its schematic, doubled |
+| Switches, clock generator, control logic | 2,500 | 14 transmission gates, 4 bootstrapped switches, the clock drivers, 195 um2 of standard cells |
+| Routing between the blocks | 11,000 | a fifth of the above |
+| Total | about 67,000 | estimate |
+
+![Core layout](core_layout.png)
+
+## Limitations
+
+- Start-up at ss_cold takes 4.12 us of the 5 us allowed, because the CMFB's replica sits at vbref rather than at vcm and the output common mode settles 16 mV from vcm there.
+- The worst of 5 mismatch samples rejects supply ripple by 53.7 dB, above the 46 dB limit.
+- The input-referred noise estimate is 278 uV at tt, above the 150 uV stretch goal.
+- Only the core is drawn. The clock generator, bias, switches, capacitor arrays and control logic are simulated as schematics or as the synthesised netlist without wiring.
+- The model has no charge injection, noise or switch distortion.
