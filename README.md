@@ -106,7 +106,7 @@ The parameters come from a text file named by `+params=FILE`, one `name value` p
 
 Every name is required, and a missing file, a missing, repeated or unknown name, a value that does not parse and a curve that does not rise stop the run. tests/test_model.py checks the model against answers known without it: the ideal first-order response at DC, 500 kHz and 2.5 MHz, a capacitor ratio off by a factor of two, a swapped phase, settling against a numerical integration of the slewing two-pole loop, a slew limit whose triangle gives a third harmonic of -19.08 dBc, the finite-gain DC error, the third harmonic of a cubic curve, the open-loop sign in rst, and the bad parameter files. tests/test_characterise.py covers the characteriser's netlist reader and its fits on inputs with known answers.
 
-The model bench (`python3 -m model`, bench model in signoff/ullsift.toml) runs the characteriser, then the model, and then the whole filter on transistors with the response bench's stimulus, at each corner. It prints model.gain_error_db, the model's gain at 500 kHz relative to DC less the transistors', and model.sfdr_db, the SFDR of the model for a 1.6 Vpp tone of 41 cycles in 4096 samples (100.1 kHz). Only these two rows and the long records below come from the model. Every other figure in this README comes from transistors.
+The model bench (`python3 -m model`, bench model in signoff/ullsift.toml) runs the characteriser, then the model, and then the whole filter on transistors with the response bench's stimulus, at each corner. It prints model.gain_error_db, the model's gain at 500 kHz relative to DC less the transistors', and model.sfdr_db, the SFDR of the model for a 1.6 Vpp tone of 41 cycles in 4096 samples (100.1 kHz). Only these two rows, the long records below and the trim transfer curve of the datasheet come from the model, and the control logic's bench runs the RTL around the model. Every other figure in this README comes from transistors, or from the routed logic for the flow's rows.
 
 ## Control logic
 
