@@ -9,7 +9,7 @@ from measure.response import measure as measure_response
 from measure.waveform import MeasureError
 from model import run
 from model.characterise import characterise, write_parameters
-from trim.deck import design_files, environment, run_ngspice
+from trim.deck import deck_head, design_files, environment, run_ngspice
 from trim.search import TrimError
 
 TONE_DECK = "benches/response.inc"
@@ -22,9 +22,8 @@ def report(line):
 # Whole filter on transistors with the response bench's stimulus, so that both gains
 # at 500 kHz come from the same levels, tone and reading
 def transistor_response(root, header, netlist, folder, temp):
-    lines = ["* model bench, whole filter on transistors, DC levels then a 500 kHz tone",
-             f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in design_files(root, netlist)]
+    lines = deck_head("model bench, whole filter on transistors, DC levels then a 500 kHz tone",
+                      header, netlist, design_files(root, netlist))
     lines += [".param incm_shift = 0", f".include {root / TONE_DECK}", ".end", ""]
     run_ngspice(folder, "transistor_response", "\n".join(lines), temp, report)
     return measure_response(folder / "response.txt")

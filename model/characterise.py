@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.waveform import MeasureError, crossings, read_record
-from trim.deck import TRANSIENT_OP, design_files, printed_values, run_ngspice, subcircuits
+from trim.deck import TRANSIENT_OP, deck_head, design_files, printed_values, run_ngspice, subcircuits
 from trim.deck import environment as signoff_environment
 from trim.search import BITS, TOP_CODE, TrimError
 
@@ -440,8 +440,7 @@ class Characteriser:
                            self.report)
 
     def network_deck(self, title, control):
-        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {path}" for path in self.files]
+        lines = deck_head(title, self.header, self.netlist, self.files)
         lines += [f".include {self.root / FEEDBACK}", f".include {self.arrays_file}", CORE]
         # Some operating points of the extracted core need more than the default 100
         # Newton iterations a gmin step. Plain Newton never converges on the bias

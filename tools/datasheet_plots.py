@@ -49,9 +49,8 @@ def save(figure, path):
 
 
 # Frequency response of the model with the transistor points
-def response_plot(spec, folder, output):
+def response_plot(spec, binary, folder, output):
     params = spec / "model" / "tt" / "params.txt"
-    binary = run.build(folder)
     frequencies, gains = [], []
     for cycles in RESPONSE_CYCLES:
         frequency = cycles * run.SAMPLE_RATE / RESPONSE_SAMPLES
@@ -128,9 +127,8 @@ def offset_plot(spec, output):
 
 
 # Offset against code on the model
-def transfer_plot(spec, folder, output):
+def transfer_plot(spec, binary, folder, output):
     params = spec / "model" / "tt" / "params.txt"
-    binary = run.build(folder)
     codes = list(range(TOP_CODE + 1))
     offsets = np.array(run.offsets(binary, params, folder, codes)) * 1e3
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
@@ -151,10 +149,11 @@ def main():
     folder = ROOT / "build" / "datasheet"
     folder.mkdir(parents=True, exist_ok=True)
 
-    response_plot(spec, folder, arguments.out / "response.png")
+    binary = run.build(folder)
+    response_plot(spec, binary, folder, arguments.out / "response.png")
     step_plot(spec, arguments.out / "step.png")
     offset_plot(spec, arguments.out / "offset_trim.png")
-    offsets = transfer_plot(spec, folder, arguments.out / "trim_transfer.png")
+    offsets = transfer_plot(spec, binary, folder, arguments.out / "trim_transfer.png")
     report(f"trim transfer on the model: {offsets[0]:+.3f} mV at code 0, {offsets[-1]:+.3f} mV at code {TOP_CODE}")
 
 

@@ -87,9 +87,9 @@ def spectra(output):
                                              CORNERS)))
 
     rows = []
+    binary = run.build(RECORDS / "model_build")
     for corner in CORNERS:
         folder = folders[corner][0]
-        binary = run.build(RECORDS / "model_build")
         figures = run.spectrum(binary, folder / "params.txt", RECORDS / f"spectrum_{corner}")
         bench = printed(folder)
         spurs = ", ".join(f"{frequency / 1e3:.1f} kHz {level:.1f}"

@@ -48,6 +48,11 @@ def design_files(root, netlist):
     return files
 
 
+def deck_head(title, header, netlist, files):
+    """Title and includes that open every deck of a command bench."""
+    return [f"* {title}", f".include {header}", f".include {netlist}"] + [f".include {path}" for path in files]
+
+
 # A deck that moves its own temperature (option temp) names every temperature it runs at.
 def run_ngspice(folder, stem, text, temp, report):
     """Output of ngspice on the deck text, written to folder as stem.sp, with its log as stem.log."""
@@ -128,8 +133,7 @@ class Bench:
 
     def deck(self, title, code, clocked, vdd, temp, control):
         high = f"{vdd:.4g}"
-        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".include {path}" for path in self.files]
+        lines = deck_head(title, self.header, self.netlist, self.files)
         lines += [
             "xdut inp inn outp outn clk rst trim0 trim1 trim2 trim3 trim4 trim5 ibias vcm vdd vss ullsift",
             f"vsupply vdd 0 {high}",

@@ -95,7 +95,7 @@ Every whole-filter figure comes from ngspice with the drawn core extracted by Ma
 
 ## Offset and trim
 
-The trim DAC moves the offset at the filter input by about 0.52 mV a code. On the tt model, whose trim table the characteriser measured on the extracted core, code 0 gives -16.37 mV and code 63 gives +16.39 mV, a range of 32.8 mV, and `make trim-range` found 32.6 mV on the transistors (doc/trim_range.md, commit fd39fd7). Trim runs at 27 C with rst high and clk low: the successive-approximation search reads the sign of the open-loop output, and a short clocked transient then confirms the code and its neighbour.
+The trim DAC moves the offset at the filter input by about 0.52 mV a code. On the tt model, whose trim table the characteriser measured on the extracted core in the sign-off run on commit e75b446, code 0 gives -16.37 mV and code 63 gives +16.39 mV, a range of 32.8 mV, and `make trim-range` found 32.6 mV on the transistors (doc/trim_range.md, commit fd39fd7). Trim runs at 27 C with rst high and clk low: the successive-approximation search reads the sign of the open-loop output, and a short clocked transient then confirms the code and its neighbour.
 
 | Offset at the filter input, 30 mismatch samples at tt | Result |
 |---|---|
@@ -112,17 +112,17 @@ The offset before trim is not simulated at code 32 for every sample. It is the o
 
 ## Response
 
-The filter passes DC at unity gain and puts its pole at 497.7 kHz. The model's curve below comes from the tt model, and the points are the transistors' gain at 500 kHz at each corner.
+By its capacitor ratios the filter passes DC at unity gain and puts its pole at 497.7 kHz. The curve below is the model with the parameters that the model bench measured at tt, and the points are the transistors' gain at 500 kHz on the extracted core at each corner, both from the sign-off run of .ci/run on commit e75b446.
 
 ![Frequency response](response.png)
 
-A full-scale step from -0.8 to +0.8 V differential and back settles each update to within 0.1% 40 ns into its phase 2. The record below is the settling bench at tt. The output changes at the start of each phase 2 and is held while clk is low.
+A full-scale step from -0.8 to +0.8 V differential and back settles each update to within 0.1% 40 ns into its phase 2. The record below is the settling bench at tt on the extracted core, from the same run. The output changes at the start of each phase 2 and is held while clk is low.
 
 ![Full-scale step](step.png)
 
 ## Linearity
 
-On the model, a 1.6 Vpp differential tone at 100.1 kHz gives an SFDR of 96.3 dB at tt and 71.8 to 102.3 dB over the corners, with the third or fifth harmonic as the largest spur (doc/model_spectra.md, `make model-spectra` on commit 63a9fdc). The model's distortion comes from the OTA's measured DC transfer curve, its slew and its two-pole settling. The switches' own distortion is not in it. The model's gain at 500 kHz agrees with the transistors' within 0.0003 dB at every corner, and within 0.0014 dB over the 30 mismatch samples of `make model-trim`.
+On the model, a 1.6 Vpp differential tone at 100.1 kHz gives an SFDR of 96.3 dB at tt and 71.8 to 102.3 dB over the corners, with the third or fifth harmonic as the largest spur (doc/model_spectra.md, `make model-spectra` on commit 63a9fdc). The model's distortion comes from the OTA's measured DC transfer curve, its slew and its two-pole settling. The switches' own distortion is not in it. The model's gain at 500 kHz agrees with the transistors' within 0.0003 dB at every corner, and within 0.0014 dB over the 30 mismatch samples of the `make model-trim` run on commit 63a9fdc.
 
 ## Area
 
