@@ -175,29 +175,76 @@ def make_root(tmp_path, netlist="* cells\n.subckt OTA a b\n.ends OTA\n"):
 
 def test_deck_includes_netlist_before_design(tmp_path):
     bench = make_root(tmp_path)
-    text = bench.deck("probe", 37, False, 1.8, 27, ["op"])
+    text = bench.deck(37)
     includes = [Path(line.split()[1]).name for line in text.splitlines() if line.startswith(".include")]
     assert includes == ["header.spice", "cells.spice", "tgate.spice", "cmfb.spice", "core.spice", "ullsift.spice"]
 
 
 def test_deck_leaves_out_the_drawn_core_schematic(tmp_path):
     bench = make_root(tmp_path, "* extracted core\n.subckt core a b\n.ends core\n")
-    text = bench.deck("probe", 37, False, 1.8, 27, ["op"])
+    text = bench.deck(37)
     includes = [Path(line.split()[1]).name for line in text.splitlines() if line.startswith(".include")]
     assert includes == ["header.spice", "cells.spice", "tgate.spice", "ota.spice", "cmfb.spice", "ullsift.spice"]
 
 
-def test_deck_sets_trim_pins_and_keeps_elements(tmp_path):
+def test_deck_sets_trim_pins_and_rst_state_at_start(tmp_path):
     bench = make_root(tmp_path)
-    static = bench.deck("probe", 37, False, 1.8, 27, ["op"]).splitlines()
-    clocked = bench.deck("probe", 37, True, 1.62, -40, ["tran 1n 1u"]).splitlines()
-    levels = {line.split()[1]: line.split()[3] for line in static if line.startswith("vtrim")}
+    lines = bench.deck(37).splitlines()
+    levels = {line.split()[1]: line.split()[3] for line in lines if line.startswith("vtrim")}
     assert levels == {"trim0": "1.8", "trim1": "0", "trim2": "1.8", "trim3": "0", "trim4": "0", "trim5": "1.8"}
-    elements = [[line.split()[0] for line in text if line and line[0] in "vrixc"] for text in (static, clocked)]
-    assert elements[0] == elements[1]
-    assert len(elements[0]) == 19
-    assert "option temp=-40" in clocked
-    assert "vsupply vdd 0 1.62" in clocked
+    assert "vclk clk 0 pulse(0 1.8 40n 1n 1n 49n 100n)" in lines
+    assert "vrst rst 0 pwl(0 1.8 2e-07 1.8 2.01e-07 0)" in lines
+    assert len([line for line in lines if line and line[0] in "vrixc"]) == 19
+
+
+def test_conditions_set_code_supply_and_temperature(tmp_path):
+    bench = make_root(tmp_path)
+    commands = bench.conditions(37, -40, 1.62)
+    assert commands[:4] == ["option temp=-40", "alter vsupply dc = 1.62",
+                            "alter @vclk[pulse] = [ 0 1.62 40n 1n 1n 49n 100n ]",
+                            "alter @vrst[pwl] = [ 0 1.62 2e-07 1.62 2.01e-07 0 ]"]
+    assert commands[4:] == ["alter vtrim0 dc = 1.62", "alter vtrim1 dc = 0", "alter vtrim2 dc = 1.62",
+                            "alter vtrim3 dc = 0", "alter vtrim4 dc = 0", "alter vtrim5 dc = 1.62"]
+    assert bench.conditions(26, 27, 1.8)[4:] == ["alter vtrim0 dc = 0", "alter vtrim1 dc = 1.8",
+                                                 "alter vtrim2 dc = 0", "alter vtrim3 dc = 1.8",
+                                                 "alter vtrim4 dc = 1.8", "alter vtrim5 dc = 0"]
+
+
+# ngspice session on a divider whose answer is known
+DIVIDER = "* divider\nvin a 0 1.8\nr1 a b 1k\nr2 b 0 3k\n.end\n"
+
+
+def test_session_keeps_the_circuit_between_analyses(tmp_path):
+    session = deck.Session(tmp_path, "divider", DIVIDER, print)
+    try:
+        first = session.send(["op", "print v(b)"], temp=27)
+        second = session.send(["alter vin dc = 1.2", "option temp=-40", "op", "print v(b)"], temp=-40)
+    finally:
+        session.close()
+    assert deck.printed_values(first, ["v(b)"])["v(b)"] == pytest.approx(1.35, rel=1e-9)
+    assert deck.printed_values(second, ["v(b)"])["v(b)"] == pytest.approx(0.9, rel=1e-9)
+    log = (tmp_path / "divider.log").read_text()
+    assert log.count("Doing analysis at TEMP") == 2
+
+
+@pytest.mark.parametrize("commands, temp, message", [
+    (["op", "print v(b)"], -40, "analysis ran at"),
+    (["no_such_thing"], None, "no such command"),
+    (["op", "print v(nowhere)"], 27, "reports"),
+    (["quit"], None, "stopped"),
+])
+def test_session_fails_on_bad_analysis(tmp_path, commands, temp, message):
+    session = deck.Session(tmp_path, "divider", DIVIDER, print)
+    try:
+        with pytest.raises(TrimError, match=message):
+            session.send(commands, temp=temp)
+    finally:
+        session.close()
+
+
+def test_session_fails_on_unreadable_deck(tmp_path):
+    with pytest.raises(TrimError):
+        deck.Session(tmp_path, "broken", "* broken\nr1 a\n.end\n", print)
 
 
 def test_design_files_report_missing_leaf(tmp_path):

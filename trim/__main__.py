@@ -25,7 +25,20 @@ def trim():
                   folder=environment("SIGNOFF_DIR"), vdd=float(environment("SIGNOFF_VDD")),
                   temp=float(environment("SIGNOFF_TEMP")), report=report)
     report(f"seed {os.environ.get('SIGNOFF_SEED', 'none')}, {bench.temp:g} C, {bench.vdd:g} V")
+    try:
+        code, offset, drift, ends = procedure(bench)
+    finally:
+        bench.close()
 
+    report(f"{bench.runs} analyses in one ngspice session, {time.monotonic() - started:.0f} s")
+    print(f"code = {code}")
+    print(f"offset_mv = {figure(offset * 1e3, 4)}")
+    print(f"drift_mv = {figure(drift * 1e3, 4)}")
+    print(f"cm_code0_mv = {figure(ends[0], 3)}")
+    print(f"cm_code63_mv = {figure(ends[TOP_CODE], 3)}")
+
+
+def procedure(bench):
     # Search on rst-state operating points
     found = search(bench.dc, report=report)
     report(f"search ends at code {found.code}")
@@ -48,13 +61,7 @@ def trim():
         value = bench.offset(code, temp=temp, vdd=vdd)
         report(f"code {code:2d} at {temp:g} C, {vdd:g} V: offset {value * 1e3:+.4f} mV")
         drift = max(drift, abs(value))
-
-    report(f"{bench.runs} ngspice runs in {time.monotonic() - started:.0f} s")
-    print(f"code = {code}")
-    print(f"offset_mv = {figure(offset * 1e3, 4)}")
-    print(f"drift_mv = {figure(drift * 1e3, 4)}")
-    print(f"cm_code0_mv = {figure(ends[0], 3)}")
-    print(f"cm_code63_mv = {figure(ends[TOP_CODE], 3)}")
+    return code, offset, drift, ends
 
 
 def main():

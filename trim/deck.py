@@ -119,6 +119,72 @@ def held_offset(path):
     return final_value(held, pairs=PAIRS) / DC_GAIN
 
 
+# Commands and the circuit's own messages that void a session's reading
+SESSION_FAILURE = re.compile(r"^.*\bfailed!|^.*ignored!|no such command|unknown parameter|could not find|no such vector|"
+                             r"is not available", re.IGNORECASE | re.MULTILINE)
+
+
+class Session:
+    """One ngspice process in pipe mode on one deck, so that the models and the circuit are
+    read once and the mismatch draw is the same for every analysis."""
+
+    def __init__(self, folder, stem, text, report):
+        self.folder = Path(folder)
+        self.report = report
+        self.count = 0
+        (self.folder / f"{stem}.sp").write_text(text)
+        self.log = open(self.folder / f"{stem}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        started = time.monotonic()
+        self.send([f"source {stem}.sp"])
+        report(f"{stem} read in {time.monotonic() - started:.1f} s")
+
+    def send(self, commands, temp=None):
+        """Output of the commands, read up to an echoed mark; temp names the analyses' temperatures."""
+        self.count += 1
+        mark = f"@@trim-session-{self.count}@@"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*commands, f"echo {mark}"]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise TrimError(f"ngspice has stopped, see {self.log.name}") from None
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self.log.flush()
+                raise TrimError(f"ngspice stopped with {self.process.wait()} before {commands[0]!r} ended, "
+                                f"see {self.log.name}")
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        out = "".join(lines)
+        self.log.write(out)
+        self.log.flush()
+
+        failure = FAILURE.search(out) or SESSION_FAILURE.search(out)
+        if failure:
+            raise TrimError(f"ngspice reports {failure.group(0).strip()!r}, see {self.log.name}")
+        if temp is not None:
+            temps = {float(value) for value in ANALYSIS_TEMP.findall(out)}
+            if temps != {float(temp)}:
+                raise TrimError(f"analysis ran at {sorted(temps)} C, expected {float(temp):g} C, see {self.log.name}")
+        return out
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+
 class Bench:
     def __init__(self, root, header, netlist, folder, vdd, temp, report):
         self.root = Path(root).resolve()
@@ -130,10 +196,13 @@ class Bench:
         self.report = report
         self.files = design_files(self.root, self.netlist)
         self.runs = 0
+        self.session = None
 
-    def deck(self, title, code, clocked, vdd, temp, control):
-        high = f"{vdd:.4g}"
-        lines = deck_head(title, self.header, self.netlist, self.files)
+    def deck(self, code):
+        """The circuit with its clock and rst sources. At t = 0 clk is low and rst high, so an
+        operating point is the rst state and a transient releases rst at RELEASE."""
+        high = f"{self.vdd:.4g}"
+        lines = deck_head(f"trim session, {self.temp:g} C, {self.vdd:g} V", self.header, self.netlist, self.files)
         lines += [
             "xdut inp inn outp outn clk rst trim0 trim1 trim2 trim3 trim4 trim5 ibias vcm vdd vss ullsift",
             f"vsupply vdd 0 {high}",
@@ -146,52 +215,72 @@ class Bench:
             "isink ibias 0 10u",
             "cloadp outp 0 2p",
             "cloadn outn 0 2p",
+            f"vclk clk 0 pulse({clock(high)})",
+            f"vrst rst 0 pwl({release(high)})",
         ]
-
-        # Keep the same elements in every deck so that every run draws the same mismatch
-        if clocked:
-            lines.append(f"vclk clk 0 pulse(0 {high} 40n 1n 1n 49n 100n)")
-            lines.append(f"vrst rst 0 pwl(0 {high} {RELEASE:.4g} {high} {RELEASE + 1e-9:.4g} 0)")
-        else:
-            lines.append("vclk clk 0 0")
-            lines.append(f"vrst rst 0 {high}")
         for bit in range(BITS):
             lines.append(f"vtrim{bit} trim{bit} 0 {high if code >> bit & 1 else 0}")
-        # Some mismatch samples of the extracted core need more than the default 100
-        # Newton iterations a gmin step to find their operating point.
-        lines += [".control", f"option temp={temp:g}", "option itl1=300", *control, ".endc", ".end", ""]
+        lines += [".end", ""]
         return "\n".join(lines)
+
+    def open(self):
+        if self.session is None:
+            self.session = Session(self.folder, "trim", self.deck(0), self.report)
+            # Some mismatch samples of the extracted core need more than the default 100
+            # Newton iterations a gmin step to find their operating point.
+            self.session.send(["set numdgt=10", "option itl1=300", "save v(outp) v(outn) v(clk)"])
+        return self.session
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+    def conditions(self, code, temp, vdd):
+        """Commands that set the trim code, temperature and supply of the next analysis."""
+        high = f"{vdd:.4g}"
+        commands = [f"option temp={temp:g}", f"alter vsupply dc = {high}",
+                    f"alter @vclk[pulse] = [ {clock(high)} ]", f"alter @vrst[pwl] = [ {release(high)} ]"]
+        commands += [f"alter vtrim{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(BITS)]
+        return commands
 
     def numbered(self, stem):
         self.runs += 1
         return f"{self.runs:02d}_{stem}"
 
-    def run(self, stem, text, temp):
-        return run_ngspice(self.folder, stem, text, temp, self.report)
-
     def dc(self, code):
-        control = [
+        stem = self.numbered(f"dc_code{code}")
+        started = time.monotonic()
+        out = self.open().send([
+            *self.conditions(code, self.temp, self.vdd),
             "op",
             "let trim_vdiff = v(outp) - v(outn)",
             "let trim_vcm = 0.5 * (v(outp) + v(outn))",
             "print trim_vdiff trim_vcm",
-        ]
-        text = self.deck(f"trim operating point, code {code}", code, False, self.vdd, self.temp, control)
-        out = self.run(self.numbered(f"dc_code{code}"), text, self.temp)
+        ], temp=self.temp)
+        self.report(f"{stem} ran in {time.monotonic() - started:.1f} s")
         return parse_dc(out)
 
     def offset(self, code, temp=None, vdd=None):
         temp = self.temp if temp is None else temp
         vdd = self.vdd if vdd is None else vdd
         stem = self.numbered(f"tran_code{code}_{temp:g}c_{vdd:.2f}v")
-        control = [
-            "save v(outp) v(outn) v(clk)",
+        started = time.monotonic()
+        self.open().send([
+            *self.conditions(code, temp, vdd),
             f"tran 0.5n {STOP:.4g} 0 2n",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {stem}.txt v(outp)-v(outn) v(clk)",
-        ]
-        text = self.deck(f"trim confirming transient, code {code}, {temp:g} C, {vdd:g} V",
-                         code, True, vdd, temp, control)
-        self.run(stem, text, temp)
+            "destroy all",
+        ], temp=temp)
+        self.report(f"{stem} ran in {time.monotonic() - started:.1f} s")
         return held_offset(self.folder / f"{stem}.txt")
+
+
+def clock(high):
+    return f"0 {high} 40n 1n 1n 49n 100n"
+
+
+def release(high):
+    return f"0 {high} {RELEASE:.4g} {high} {RELEASE + 1e-9:.4g} 0"
