@@ -26,9 +26,13 @@ cln outn 0 2p
 
 xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
 
+* Start both outputs at vcm and both summing nodes alike. Phase 1 at t = 0 leaves the
+* summing nodes floating, so without this the outputs start up to 1.4 V apart.
+.ic v(outp)=0.9 v(outn)=0.9 v(xdut.sump)=0.45 v(xdut.sumn)=0.45
+
 .control
 save v(outp) v(outn) v(clk) v(vdd)
-tran 0.2n 8u 0 0.5n
+tran 0.2n 6u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.txt v(outp)-v(outn) v(clk) v(vdd)

@@ -7,11 +7,11 @@ iib ibias 0 10u
 * input common mode
 vincm incm vcm {incm_shift}
 
-* differential input: +0.2 V to 3 us, -0.2 V to 5 us, then 0.2 V peak at 500 kHz
-vdcp sp1 incm pwl(0 0.1 3u 0.1 3.001u -0.1 5u -0.1 5.001u 0)
-vacp sp sp1 sin(0 0.1 500k 5u)
-vdcn sn1 incm pwl(0 -0.1 3u -0.1 3.001u 0.1 5u 0.1 5.001u 0)
-vacn sn sn1 sin(0 -0.1 500k 5u)
+* differential input: +0.2 V to 2 us, -0.2 V to 4 us, then 0.2 V peak at 500 kHz
+vdcp sp1 incm pwl(0 0.1 2u 0.1 2.001u -0.1 4u -0.1 4.001u 0)
+vacp sp sp1 sin(0 0.1 500k 4u)
+vdcn sn1 incm pwl(0 -0.1 2u -0.1 2.001u 0.1 4u 0.1 4.001u 0)
+vacn sn sn1 sin(0 -0.1 500k 4u)
 rinp inp sp 1k
 rinn inn sn 1k
 
@@ -31,9 +31,13 @@ cln outn 0 2p
 
 xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
 
+* Start at the +0.2 V level with both summing nodes alike, so that the first segment
+* needs no time to settle from the floating phase-1 operating point.
+.ic v(outp)=1.0 v(outn)=0.8 v(xdut.sump)=0.45 v(xdut.sumn)=0.45
+
 .control
 save v(outp) v(outn) v(clk)
-tran 0.2n 10u 0 2n
+tran 0.2n 9u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata response.txt v(outp)-v(outn) v(clk)

@@ -31,7 +31,7 @@ cstrobe strobe 0 20f
 
 .control
 save v(outp) v(outn) v(vcm) v(clk)
-tran 0.2n 8u 0 0.5n uic
+tran 0.2n 7u 0 0.5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(outp)-v(vcm) v(outn)-v(vcm) v(clk)

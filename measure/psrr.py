@@ -6,18 +6,18 @@ from measure.waveform import (MeasureError, held_record, run_folder, tone_amplit
                               tone_window)
 
 RIPPLE_FREQUENCY = 250e3
-RIPPLE_START = 4e-6
+RIPPLE_START = 2e-6
 RIPPLE_PERIODS = 1
-RECORD_END = 8e-6
+RECORD_END = 6e-6
 
 
 # psrr.txt in the run folder, four columns, from
 #   wrdata psrr.txt v(outp)-v(outn) v(clk) v(vdd)
 # Both inputs sit at vcm and vdd carries a 10 mV peak ripple at 250 kHz. The record must
-# reach 8 us. The ripple on vdd and on the held output are both read at the held-sample
-# times over one ripple period from 4 us. The outputs start up to 1.4 V from their final
-# value, and about 10 uV of that decay is still left at 4 us, which is more than the
-# ripple of a good sample, so the decay at the filter's pole is fitted out with the tone.
+# reach 6 us. The ripple on vdd and on the held output are both read at the held-sample
+# times over one ripple period from 2 us. The deck starts the outputs near vcm, but what
+# is left of the start can still exceed the ripple of a good sample, so the decay at the
+# filter's pole is fitted out with the tone.
 def measure(path):
     times, held = held_record(path, ["out", "clk", "vdd"], RECORD_END)
 

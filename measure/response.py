@@ -8,14 +8,14 @@ from measure.waveform import (MeasureError, final_level, held_record, run_folder
                               tone_window)
 
 DC_LEVEL = 0.2
-PLUS_END = 3e-6
-MINUS_END = 5e-6
+PLUS_END = 2e-6
+MINUS_END = 4e-6
 LEVEL_WINDOW = 1e-6
 TONE_FREQUENCY = 500e3
 TONE_PEAK = 0.2
-TONE_START = 6e-6
+TONE_START = 5e-6
 TONE_PERIODS = 2
-RECORD_END = 10e-6
+RECORD_END = 9e-6
 
 
 def segment_level(times, values, end):
@@ -25,11 +25,11 @@ def segment_level(times, values, end):
 
 # response.txt in the run folder, three columns, from
 #   wrdata response.txt v(outp)-v(outn) v(clk)
-# The differential input is +0.2 V DC from 0 to 3 us, -0.2 V DC from 3 to 5 us and a
-# 500 kHz sine of 0.2 V peak from 5 us on, and the record must reach 10 us. Each DC level
+# The differential input is +0.2 V DC from 0 to 2 us, -0.2 V DC from 2 to 4 us and a
+# 500 kHz sine of 0.2 V peak from 4 us on, and the record must reach 9 us. Each DC level
 # is fitted over the last 1 us of its segment as a constant plus the filter's own decay,
 # so the segments can end before the step has died away. The tone is read over two
-# periods from 6 us with the same decay fitted out.
+# periods from 5 us with the same decay fitted out.
 def measure(path):
     times, held = held_record(path, ["out", "clk"], RECORD_END)
     held = held["out"]

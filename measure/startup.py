@@ -6,14 +6,14 @@ from measure.waveform import MeasureError, held_record, run_folder
 
 RAMP_END = 1e-6
 BAND = 20e-3
-RECORD_END = 8e-6
+RECORD_END = 7e-6
 TAIL = 1e-6
 
 
 # startup.txt in the run folder, four columns, from
 #   wrdata startup.txt v(outp)-v(vcm) v(outn)-v(vcm) v(clk)
 # vdd, vcm and the bias current ramp from 0 to their values over the first 1 us, and the
-# record must reach 8 us. The outputs are read as held samples, once each cycle at the end
+# record must reach 7 us. The outputs are read as held samples, once each cycle at the end
 # of phase 1, where the ADC reads them. The start-up time runs from the ramp's end to the
 # first held sample after which both outputs stay within 20 mV of vcm. The last 1 us
 # must hold, so a record that only just settles at its end fails.

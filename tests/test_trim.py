@@ -254,12 +254,12 @@ def test_design_files_report_missing_leaf(tmp_path):
         deck.design_files(tmp_path, tmp_path / "cells.spice")
 
 
-def write_transient(path, final, start=-1.4, stop=deck.STOP):
+def write_transient(path, final, start=-1.4, stop=deck.STOP, release=deck.RELEASE):
     """Clocked trim record whose held outputs decay geometrically toward `final` after rst release."""
     time = np.arange(0, stop + 0.25e-9, 0.5e-9)
     phase = (time - 40e-9) % 100e-9
     clk = np.interp(phase, [0, 1e-9, 50e-9, 51e-9, 100e-9], [0, 1.8, 1.8, 0, 0])
-    updates = np.maximum(np.floor((time - 40.5e-9 - deck.RELEASE) / 100e-9) + 1, 0)
+    updates = np.maximum(np.floor((time - 40.5e-9 - release) / 100e-9) + 1, 0)
     output = final + (start - final) * POLE ** updates
     with open(path, "w") as out:
         out.write(" time v(outp)-v(outn) v(clk)\n")
@@ -271,6 +271,14 @@ def write_transient(path, final, start=-1.4, stop=deck.STOP):
 def test_held_offset_from_transient(tmp_path, final):
     write_transient(tmp_path / "tran.txt", final)
     assert deck.held_offset(tmp_path / "tran.txt") == pytest.approx(final, abs=2e-8)
+
+
+@pytest.mark.parametrize("final", [0.43e-3, -0.27e-3])
+def test_held_offset_from_drift_transient(tmp_path, final):
+    write_transient(tmp_path / "tran.txt", final, stop=deck.DRIFT_STOP, release=deck.DRIFT_RELEASE)
+    assert deck.held_offset(tmp_path / "tran.txt", deck.DRIFT_RELEASE, deck.DRIFT_STOP) == pytest.approx(final, abs=2e-8)
+    with pytest.raises(TrimError, match="short"):
+        deck.held_offset(tmp_path / "tran.txt")
 
 
 def test_held_offset_rejects_short_transient(tmp_path):

@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from trim.deck import Bench, environment
+from trim.deck import DRIFT_RELEASE, DRIFT_STOP, Bench, environment
 from trim.search import TOP_CODE, VCM, TrimError, checked, refine, search
 
 DRIFT_CORNERS = ((-40, 1.62), (-40, 1.98), (125, 1.62), (125, 1.98))
@@ -58,7 +58,7 @@ def procedure(bench):
     # Rerun the kept code across temperature and supply
     drift = offset
     for temp, vdd in DRIFT_CORNERS:
-        value = bench.offset(code, temp=temp, vdd=vdd)
+        value = bench.offset(code, temp=temp, vdd=vdd, released=DRIFT_RELEASE, stop=DRIFT_STOP)
         report(f"code {code:2d} at {temp:g} C, {vdd:g} V: offset {value * 1e3:+.4f} mV")
         drift = max(drift, abs(value))
     return code, offset, drift, ends

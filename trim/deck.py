@@ -13,6 +13,11 @@ from trim.search import BITS, DC_GAIN, VCM, TrimError, final_value
 
 RELEASE = 0.2e-6
 STOP = 1.0e-6
+
+# The drift transients are shorter: against the 3 mV limit their readings need less of
+# the late decay than the 0.5 mV trimmed offset does.
+DRIFT_RELEASE = 0.1e-6
+DRIFT_STOP = 0.7e-6
 PAIRS = 4
 CONFIG = "signoff/ullsift.toml"
 TOP_FILES = ("spice/core.spice", "spice/ullsift.spice")
@@ -109,13 +114,13 @@ def parse_dc(text):
     return values["trim_vdiff"], values["trim_vcm"]
 
 
-def held_offset(path):
+def held_offset(path, release=RELEASE, stop=STOP):
     """Input-referred filter offset from the held outputs of a confirming transient."""
     try:
-        times, held = held_record(path, ["out", "clk"], STOP)
+        times, held = held_record(path, ["out", "clk"], stop)
     except MeasureError as error:
         raise TrimError(str(error)) from None
-    held = held["out"][times > RELEASE]
+    held = held["out"][times > release]
     return final_value(held, pairs=PAIRS) / DC_GAIN
 
 
@@ -236,11 +241,11 @@ class Bench:
             self.session.close()
             self.session = None
 
-    def conditions(self, code, temp, vdd):
-        """Commands that set the trim code, temperature and supply of the next analysis."""
+    def conditions(self, code, temp, vdd, released=RELEASE):
+        """Commands that set the trim code, temperature, supply and rst release of the next analysis."""
         high = f"{vdd:.4g}"
         commands = [f"option temp={temp:g}", f"alter vsupply dc = {high}",
-                    f"alter @vclk[pulse] = [ {clock(high)} ]", f"alter @vrst[pwl] = [ {release(high)} ]"]
+                    f"alter @vclk[pulse] = [ {clock(high)} ]", f"alter @vrst[pwl] = [ {release(high, released)} ]"]
         commands += [f"alter vtrim{bit} dc = {high if code >> bit & 1 else 0}" for bit in range(BITS)]
         return commands
 
@@ -261,26 +266,26 @@ class Bench:
         self.report(f"{stem} ran in {time.monotonic() - started:.1f} s")
         return parse_dc(out)
 
-    def offset(self, code, temp=None, vdd=None):
+    def offset(self, code, temp=None, vdd=None, released=RELEASE, stop=STOP):
         temp = self.temp if temp is None else temp
         vdd = self.vdd if vdd is None else vdd
         stem = self.numbered(f"tran_code{code}_{temp:g}c_{vdd:.2f}v")
         started = time.monotonic()
         self.open().send([
-            *self.conditions(code, temp, vdd),
-            f"tran 0.5n {STOP:.4g} 0 2n",
+            *self.conditions(code, temp, vdd, released),
+            f"tran 0.5n {stop:.4g} 0 2n",
             "set wr_singlescale",
             "set wr_vecnames",
             f"wrdata {stem}.txt v(outp)-v(outn) v(clk)",
             "destroy all",
         ], temp=temp)
         self.report(f"{stem} ran in {time.monotonic() - started:.1f} s")
-        return held_offset(self.folder / f"{stem}.txt")
+        return held_offset(self.folder / f"{stem}.txt", released, stop)
 
 
 def clock(high):
     return f"0 {high} 40n 1n 1n 49n 100n"
 
 
-def release(high):
-    return f"0 {high} {RELEASE:.4g} {high} {RELEASE + 1e-9:.4g} 0"
+def release(high, at=RELEASE):
+    return f"0 {high} {at:.4g} {high} {at + 1e-9:.4g} 0"
