@@ -201,3 +201,16 @@ row names another run.
        ``make model-trim`` (doc/model_trim.md), which runs the search and
        refinement of trim/ on the model with the DAC tables of 30 mismatch
        samples
+   * - V4
+     - A clean clone's sign-off on commit f531d9b needed 174 CPU-minutes, 88.1
+       minutes on two cores, while a machine of this project may have only two
+       cores and CI stops at 120 minutes.
+     - high
+     - The trim bench runs each part in one ngspice session and its drift
+       transients are 0.7 us long, and the supply-rejection, response and
+       start-up records start from an initial condition or end as early as
+       their readings allow. Each change was checked at its worst corner
+       before and after (doc/signoff_time.md).
+     - clean-clone runs of ``.ci/run`` on commit 57b46a2 on 8 cores and on two
+       cores (``taskset -c 0,1``), with the minutes of each bench, in the
+       README's Sign-off time table

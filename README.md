@@ -28,28 +28,28 @@ The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS in
 
 ## Results
 
-The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit e75b446, in a fresh clone with an empty HOME on an idle 8-core machine, which took 33.9 minutes, over the 30 minutes that CI aims at (the whole filter's specification runs 30.6 minutes of it, the planted faults 1.8 minutes), and ended SIGNOFF PASS for both configurations. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
+The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit 57b46a2, in a fresh clone with an empty HOME on an idle 8-core machine, which took 22.5 minutes (the whole filter's specification 19.1 minutes of it, the planted faults 1.8 minutes) and ended SIGNOFF PASS for both configurations. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
 
 | Figure | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.027 | -3.026 | -3.028 | -3.028 | -3.025 |
 | DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.020 | -0.025 | -0.018 | -0.017 | -0.037 |
 | Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0016 | 0.0041 | 0.0031 | 0.0073 | 0.0033 |
-| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 75.5 | 75.6 | 75.5 | 76.5 | 74.8 |
+| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 75.6 | 75.4 | 74.4 | 76.0 | 74.8 |
 | Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 71.3 | 74.4 | 81.7 | 68.7 | 66.1 |
 | Differential loop phase margin (deg) | at least 60 | schematic parts | 72.1 | 74.2 | 82.5 | 68.8 | 66.7 |
 | Common-mode loop phase margin (deg) | at least 45 | schematic parts | 109.8 | 113.5 | 116.2 | 106.8 | 105.8 |
 | Start-up to within 20 mV (us) | at most 5 | extracted core, gate-level logic | 0.12 | 0.32 | 4.12 | 1.12 | 0.12 |
 | Strobe fall ahead of ph2 (ns) | at least 1 | gate-level logic, schematic clock generator | 3.57 | 4.81 | 4.39 | 2.87 | 3.58 |
-| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0001 | 0.0001 | -0.0003 | 0.0001 | -0.0001 |
+| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0000 | 0.0001 | -0.0002 | 0.0001 | 0.0000 |
 | Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 358 | 230 | 83 | 473 | 129 |
 | Trim correction drift over temperature (%) | at most 10 | schematic parts | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
 
 | Figure | Limit | Netlist | Result | Where |
 |---|---|---|---|---|
 | Offset after trim | at most 0.5 mV | extracted core | 0.230 mV | tt, worst of 30 samples (codes 11 to 43) |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.463 mV | tt, worst of 30 samples |
-| Supply rejection, mismatch | at least 46 dB | extracted core | 53.7 dB | tt, worst of 5 samples |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.420 mV | tt, worst of 30 samples |
+| Supply rejection, mismatch | at least 46 dB | extracted core | 53.6 dB | tt, worst of 5 samples |
 | Power | at most 3 mW | extracted core | 2.33 mW | tt |
 | DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted core | -0.019 dB | ss_cold |
 | Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.140 LSB | tt, worst of 30 samples |
@@ -58,7 +58,7 @@ The whole-filter figures below come from the extracted core (Magic, capacitance 
 | Control logic bench failures, unknown outputs after reset | 0 | RTL and model | 0, 0 | Icarus |
 | Flow violations, slack at slow and fast with 5% derate | 0, at least 0 ns | routed logic | 0, 0.416 ns, 0.304 ns | OpenSTA |
 
-"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles 16.4 mV below vcm at ss_cold and 16.6 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.12 us of the 5 us allowed. The worst mismatch sample rejects the supply ripple by 53.7 dB, above the 46 dB limit but below the 56 dB design target.
+"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles 16.4 mV below vcm at ss_cold and 16.6 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.12 us of the 5 us allowed. The worst mismatch sample rejects the supply ripple by 53.6 dB, above the 46 dB limit but below the 56 dB design target.
 
 The block benches, the headroom bench and the settling bench were run at six crossings of process, supply, temperature and passives by `make crossings` on the schematic core at commit 9f76cca, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
 
@@ -162,11 +162,37 @@ Four longer runs are kept out of CI and their results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | the block benches, the headroom bench and the settling bench at six crossings of process, supply, temperature and passives (about 11 minutes) | doc/crossings.md, generated |
+| `make crossings` | the block benches, the headroom bench and the settling bench at six crossings of process, supply, temperature and passives (about 11 minutes on commit 9f76cca) | doc/crossings.md, generated |
 | `make trim-range` | the trim procedure on two copies with a planted offset at the OTA input that needs codes near 4 and 59 | doc/trim_range.md |
 | `make model-spectra` | the model bench at each corner, then a 4096-sample spectrum of the model at 1.6 Vpp with its largest spurs | doc/model_spectra.md, generated |
 | `make model-trim` | the model bench on 30 mismatch samples at tt, then the trim procedure on the model for 1000 offsets drawn from their spread | doc/model_trim.md, generated |
 
+## Sign-off time
+
+The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-minutes, 25 minutes on 8 cores and 75 minutes on two cores (`taskset -c 0,1`, since signoff sizes its pool from the CPU affinity). CI prints the minutes of each bench of each configuration (tools/run_minutes.py) and its own wall and CPU time. The table gives the minutes of the two-core run on commit 57b46a2, each the sum of the bench's single-threaded runs.
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| trim | 30 | 38.8 |
+| psrr | 10 | 20.6 |
+| model | 5 | 18.7 |
+| startup | 5 | 16.7 |
+| settling | 5 | 15.6 |
+| response | 5 | 11.1 |
+| response_cm | 2 | 3.9 |
+| stability, trimdac, bias, clockgen, power, headroom, switches, noise, logic, flow | 64 | 8.9 |
+| faults c3_unit_missing, pair_bulk_on_tail, strobe_ungated | 7 | 2.5 |
+| core: stability | 5 | 1.3 |
+
+| Run of `.ci/run` on commit 57b46a2, clean clone | Wall time | CPU time |
+|---|---|---|
+| 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
+| two cores, other simulations on the other six | 70.8 minutes | 139.2 minutes |
+
+The two-core run meets its budgets. On 8 cores the same runs need 147.3 CPU-minutes, over the 140 minutes of the budget, because eight simulations at once share the machine's caches and memory. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
+
 ## Trim procedure
 
-With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.0 us (0.8 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C. The 180 transients of the trim bench in the sign-off run of `.ci/run` on commit 8915ca3, which stopped at 1.7 us, were cut at 1.0 us and read again, and the offsets moved by 0.062 mV at most (0.022 mV rms), against the 0.24 mV between the worst trimmed offset and its limit. The code is moved by the measured offset over the 0.52 mV step, and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure.
+With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.0 us (0.8 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C. The code is moved by the measured offset over the 0.52 mV step, and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure, in transients of 0.7 us with rst released at 0.1 us.
+
+Every analysis of one part runs in one ngspice session (pipe mode): the deck is read once, and each operating point and transient sets its trim code, supply and temperature with `alter` and `option`, so the mismatch draw is the same for all of them. Separate runs of each deck and the session read the same offsets to the last printed digit on the two samples compared, and over all 30 samples the session gives the least and worst trimmed offset and drift of the sign-off run on commit e75b446. The 180 confirming transients of the sign-off run on commit 8915ca3, which stopped at 1.7 us, were cut at 1.0 us and read again, and the offsets moved by 0.062 mV at most, against the 0.27 mV between the worst trimmed offset and its limit. The 120 drift transients of 0.7 us read at most 0.058 mV (0.022 mV rms) away from the same transients of 1.0 us, against the 2.5 mV between the worst drift and its limit (doc/signoff_time.md).

@@ -123,3 +123,8 @@ In the first flow run of the control logic the stock port buffering put a clkdly
 The first whole run with the model bench took 32.7 minutes (`.ci/run` on commit 8915ca3), and the settling and startup benches had not run in it, because the control logic's cell named its gate-level netlist under `netlist`, which the sign-off run does not take as the cell's schematic (it names it under `schematic` now). The trim bench took 127 of the 218 CPU minutes of the specification's runs, 89% of it in its six confirming transients a sample, each 1.7 us long. Those 180 records, cut at 1.0 us and read again with the same extrapolation, moved the offsets by 0.062 mV at most, so the confirming transient now stops at 1.0 us, which saves about 50 CPU minutes. The model bench is listed second, beside the response bench, so that its five long runs start early and the trim bench's samples fill the cores around them.
 
 The run on commit e75b446 with the 1.0 us transients took 33.9 minutes and passed (SIGNOFF PASS for both configurations), still over the 30 minutes. The sign-off starts the benches in the order of the rows in the locked limits, so the model bench and the startup bench, whose ss_cold and ff_cold runs take 6 and 10 minutes, start after the trim and supply-rejection samples, about 23 minutes in, and end the run. The next levers are a shorter transistor tone in the model bench (DC levels and tone in one segment) and a shorter record in the startup bench.
+
+On a machine of two cores the same sign-off took 88.1 minutes and 174 CPU-minutes (commit f531d9b). The trim bench now runs each part in one ngspice session with shorter drift transients, and the supply-rejection, response and start-up records are shorter (doc/signoff_time.md). The clean-clone run on commit 57b46a2 took 22.5 minutes on 8 cores and 70.8 minutes and 139.2 CPU-minutes on two cores.
+
+## Supply rejection near the simulator's resolution
+At about 75 dB the corners' supply rejection is read from an output ripple of about 2 uV, and it moved by up to 1.6 dB when the psrr bench's step cap went from 0.5 to 1 or 2 ns, or when its reading window moved by a microsecond. The worst mismatch sample, which binds the row, read 64.7 dB with a 1 ns cap, 53.6 dB with 0.5 ns and 54.2 dB with 0.25 ns (`signoff sim` at tt, samples 1 and 2, on commit d7ca154 with the cap changed). The likely cause is the charge injected at the clock edges, whose swing follows vdd and whose mismatch between the sides is a small difference of two large charges that a coarse step resolves less well; no run has separated it. The step cap stays at 0.5 ns, and a change of the psrr bench is judged on the worst mismatch sample.

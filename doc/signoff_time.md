@@ -1,0 +1,58 @@
+# Sign-off time
+
+The sign-off of the whole filter runs each transient bench at the five corners, and the trim and supply-rejection benches over their mismatch samples, so a few single-threaded ngspice runs set its cost. A clean clone's `.ci/run` on commit f531d9b took 30.3 minutes on 8 cores shared with other runs, and 88.1 minutes and 174 CPU-minutes on two cores (`taskset -c 0,1`). The records below were shortened, or run differently, to bring it within the budgets of 140 CPU-minutes, 25 minutes on 8 cores and 75 minutes on two cores. No case, corner, sample, row or fault was dropped.
+
+## Where the time goes
+
+A whole-filter transient costs about 1 ms a Newton iteration, and most of the time points sit on the clock edges: in a confirming trim transient at tt (sample 1), about 100 of the 146 time points of a clock period lie within 10 ns after a clk edge, and ngspice's rusage gives 4.4 iterations a time point with 22% of the points rejected. The ff_cold runs take about twice as long as the others, because the clock generator's edges there need the most iterations. The minutes of each bench come from `tools/run_minutes.py` on the run folders, as the span of each run from its command line to its last output file.
+
+| Bench | Runs | Minutes on f531d9b | Minutes on 57b46a2 |
+|---|---|---|---|
+| trim | 30 | 63 | 38.8 |
+| psrr | 10 | 25 | 20.6 |
+| model | 5 | 19 | 18.7 |
+| startup | 5 | 20 | 16.7 |
+| settling | 5 | 17 | 15.6 |
+| response | 5 | 11 | 11.1 |
+| response_cm | 2 | 4 | 3.9 |
+| fault c3_unit_missing | 1 | 6 | 1.6 |
+| the other benches and faults | 70 | 10 | 9.8 |
+| all benches and faults | | 175 | 136.8 |
+
+The minutes on f531d9b are those of its two-core run as Ullsift architecture records them (section Sign-off cost), and the minutes on 57b46a2 come from the two-core run below, each the sum of its runs' spans.
+
+| Run of `.ci/run` in a clean clone | Wall time | CPU time |
+|---|---|---|
+| commit f531d9b, two cores (`taskset -c 0,1`) | 88.1 minutes | 174 minutes |
+| commit 57b46a2, 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
+| commit 57b46a2, two cores (`taskset -c 0,1`), other simulations on the other six cores | 70.8 minutes | 139.2 minutes |
+
+The CPU time is the user and system time of .ci/run and every process under it, as bash's `times` and GNU time report it. The two-core run is within its budgets of 75 minutes and 140 CPU-minutes, and the 8-core run within its 25 minutes. On 8 cores, where eight single-threaded simulations share the machine's caches and memory, the same runs took 147.3 CPU-minutes, over the 140 of the budget. The longest single run is the model bench at ff_cold, 5.5 minutes on the loaded 8-core run.
+
+## What was changed
+
+| Change | Bench | Figure before | Figure after | Saving |
+|---|---|---|---|---|
+| One ngspice session a sample, the deck read once and the code, supply and temperature set by `alter` and `option` | trim | sample 1 at tt: offset 0.1589 mV, drift 0.1770 mV, 129 s | the same figures, 80 s | 38% of the trim bench |
+| Drift transients of 0.7 us with rst released at 0.1 us, in place of 1.0 us and 0.2 us | trim | worst drift 0.4628 mV (sample 29) | 0.4196 mV (sample 29), each of the 120 drift readings within 0.058 mV (0.022 mV rms) | 15% of the trim bench |
+| Initial condition at vcm on both outputs and at 0.45 V on both summing nodes, ripple read over 2 to 6 us in place of 4 to 8 us | psrr | tt 75.53, ff_hot 74.76, worst sample 53.71 dB | tt 75.57, ff_hot 74.81, worst sample 53.56 dB | 25% of the psrr bench |
+| Initial condition at the +0.2 V level, segments of 2 us in place of 3 us for the first level, record 9 us in place of 10 us | response, response_cm, model | tt -0.0201 / -3.0274 dB, ff_hot -0.0372 / -3.0246 dB, ss_cold -0.0184 / -3.0278 dB (DC gain / gain at 500 kHz) | tt -0.0202 / -3.0273, ff_hot -0.0371 / -3.0247, ss_cold -0.0184 / -3.0278 | 10% of those benches |
+| Record of 7 us in place of 8 us | startup | ss_cold 4.118 us, ff_cold 1.119 us | the same | 12% of the startup bench |
+
+The figures before are single-corner runs of `signoff sim` with the benches of commit f531d9b, and after are runs of the changed benches (trim: 30 samples of each version, on commits f964755 and d7ca154). The trim session read the same offsets as separate runs of each deck on two samples, and its 30 samples reproduce the least and worst trimmed offset (0.0006 and 0.230 mV) and drift (0.0532 and 0.4628 mV) of the sign-off run on commit e75b446. The start-up records of 8 us at ss_cold and ff_cold were cut at 7 us and read again with the same result before the bench was changed.
+
+The supply-rejection figure of a corner is read from an output ripple of about 2 uV, near what ngspice resolves, and it moves by up to 1 dB with the window and the step (below). The mismatch sample that binds the row moved by 0.15 dB. Against the sign-off run on commit e75b446, the whole-filter figures of the run on commit 57b46a2 moved as follows, and every other figure is the same to its printed digits: supply rejection 75.5, 75.6, 75.5, 76.5, 74.8 dB to 75.6, 75.4, 74.4, 76.0, 74.8 dB (tt, ss_hot, ss_cold, ff_cold, ff_hot), worst mismatch sample 53.71 to 53.56 dB, worst drift 0.463 to 0.420 mV, model agreement within 0.0003 to within 0.0002 dB, DC gain and gain at 500 kHz by 0.0001 dB at most.
+
+## What was tried and not kept
+
+| Trial | Result |
+|---|---|
+| Step cap of the settling bench 1 ns in place of 0.25 ns, ff_cold | settling error 0.0747% in place of 0.0073%, and the gate-level logic dropped a strobe, so strobe_lead had no value |
+| Step cap of the settling bench 0.5 ns, ff_cold and ss_cold | 0.0155% and 0.0047% in place of 0.0073% and 0.0031%, and no faster at ff_cold |
+| Step cap of the startup bench 2 ns and 1 ns, ss_cold | 3.919 and 3.918 us in place of 4.118 us, because the common mode sits 16 mV inside the 20 mV band there |
+| Step cap of the psrr bench 1 ns | 29% faster at tt, but the worst mismatch sample read 64.7 dB in place of 53.6 dB; with 0.25 ns it reads 54.2 dB, so 0.5 ns stays |
+| Step cap of the psrr bench 2 ns | tt 75.85 and ff_hot 74.21 dB in place of 75.53 and 74.76 dB |
+| Step cap of the trim transient 4 ns and 8 ns in place of 2 ns | at most 10% faster, offsets moved by up to 0.010 mV |
+| Device bypass (`option bypass=1`) on a trim transient | 15% faster, offset 0.330 mV in place of 0.159 mV |
+| Gear integration on a trim transient | 1.5 times slower (12,311 iterations in place of 8,272) |
+| Confirming transients with rst released at 0.1 us, 0.9 us long | offsets moved by up to 0.023 mV on two samples for about 10% of those transients, against the 0.27 mV margin of the trimmed offset; not taken |
