@@ -1,7 +1,8 @@
 stability bench, OTA loop gain in the phase-1, phase-2 and rst networks
 * Loop gain by Tian's double injection: a 0 V source in series at the break and a
 * current source into its driving side, one AC run each. The differential loop is
-* broken at the OTA inputs and the common-mode loop at the control node.
+* broken at the OTA inputs, the common-mode loop at the control node and the replica
+* loop at the replica drain.
 * Lumped capacitors of the unit arrays' total area stand in for the arrays.
 * Every case is run at trim codes 32, 0 and 63, because the trim DAC moves the
 * first-stage operating point.
@@ -16,9 +17,10 @@ set high = "$&vhigh"
 
 set pmdm = 180
 set pmcm = 180
+set pmrep = 180
 set missing = 0
 set names = ( rst phase1 phase2 )
-set kinds = ( dm cm )
+set kinds = ( dm cm rep )
 
 foreach code 32 0 63
   * set the trim code
@@ -94,8 +96,8 @@ foreach code 32 0 63
       alter vph1b dc=0
     end
 
-    * rst leaves the differential loop open, so only its common-mode loop is run
-    foreach kind 0 1
+    * rst leaves the differential loop open, so only its common-mode loops are run
+    foreach kind 0 1 2
       let skip = 0
       if $case = 0
         if $kind = 0
@@ -113,11 +115,17 @@ foreach code 32 0 63
           set probe = xctl
           set breaker = vcx
         end
+        if $kind = 2
+          set probe = yrep
+          set breaker = vrx
+        end
 
         * voltage injection
         alter vdp acmag=0
         alter vdn acmag=0
         alter vcx acmag=0
+        alter vrx acmag=0
+        alter irx acmag=0
         alter idp acmag=0
         alter idn acmag=0
         alter icx acmag=0
@@ -128,8 +136,12 @@ foreach code 32 0 63
           alter vdn acmag=1
           alter vdn acphase=180
           alter idn acphase=180
-        else
+        end
+        if $kind = 1
           alter vcx acmag=1
+        end
+        if $kind = 2
+          alter vrx acmag=1
         end
         ac dec 40 10k 2g
         let vx = v($probe)
@@ -140,11 +152,16 @@ foreach code 32 0 63
         alter vdp acmag=0
         alter vdn acmag=0
         alter vcx acmag=0
+        alter vrx acmag=0
         if $kind = 0
           alter idp acmag=1
           alter idn acmag=1
-        else
+        end
+        if $kind = 1
           alter icx acmag=1
+        end
+        if $kind = 2
+          alter irx acmag=1
         end
         ac dec 40 10k 2g
         let vx = v($probe)
@@ -180,9 +197,15 @@ foreach code 32 0 63
             if $&pm < $pmdm
               set pmdm = "$&pm"
             end
-          else
+          end
+          if $kind = 1
             if $&pm < $pmcm
               set pmcm = "$&pm"
+            end
+          end
+          if $kind = 2
+            if $&pm < $pmrep
+              set pmrep = "$&pm"
             end
           end
         end
@@ -193,6 +216,7 @@ end
 if $missing = 0
   echo "pm_dm_deg = $pmdm"
   echo "pm_cm_deg = $pmcm"
+  echo "pm_replica_deg = $pmrep"
 end
 .endc
 .end

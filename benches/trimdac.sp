@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 isink ibias 0 10u
 xbias ibias vcmi iota icmfb idac_source vdd 0 bias
 vidac idac_source idac 0
-xota vcmi vcmi first_a first_b second_a second_b vbref vbref iota vdd 0 ota
+xota vcmi vcmi first_a first_b second_a second_b vbref vbref vbref iota vdd 0 ota
 xcmfbload icmfb icmfb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold the first-stage outputs

@@ -1,5 +1,5 @@
 * cmfb
-.subckt cmfb outp outn vcm vctl vbref ph1 ph1b ph2 ph2b rst rstb icmfb vdd vss
+.subckt cmfb outp outn vcm vctl vbref vrep ph1 ph1b ph2 ph2b rst rstb icmfb vdd vss
 
 * sense capacitors, always across output and control node (0.5 pF a side)
 xccp1 vctl outp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -47,4 +47,12 @@ xa7 aen rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps
 * rst loop output onto the control node
 xn3 ao rst vctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xp3 ao rstb vctl vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* replica amplifier: drives vbref until the replica drain vrep sits at vcm
+* vrep rising turns up the mirror and raises vbref, which turns the replica PMOS down.
+xr1 rd vrep rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6 $ same pair as the rst amplifier
+xr2 vbref vcm rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xr3 rd rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xr4 vbref rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xr5 rt icmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.6 ps=2.6 $ 2 uA, the icmfb reference itself
 .ends cmfb

@@ -1,5 +1,5 @@
 * ota
-.subckt ota inp inn out1a out1b outp outn vctl vbref iota vdd vss
+.subckt ota inp inn out1a out1b outp outn vctl vbref vrep iota vdd vss
 
 * tail bias from the bias block's 10 uA sink at iota
 xmref iota iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.6 ps=30.6
@@ -47,10 +47,10 @@ xcca za outp sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 
 * second-stage replica at 1/12 scale; its PMOS gate is the CMFB reference
-* The replica's drain sits at vbref, not at vcm, so channel-length modulation leaves
-* the output common mode vctl - vbref away from vcm: +20 mV at ff cold and -8 mV at
-* ss cold with equal widths. The PMOS is 3% wider, which centres that spread on the
-* extracted core at about -16.4 mV (ss cold) and +16.6 mV (ff cold).
-xm6r vbref vcm1  vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xm7r vbref vbref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.3 l=0.5 ad=2.987 as=2.987 pd=21.2 ps=21.2
+* The CMFB's amplifier drives vbref so that the replica's drain vrep sits at vcm,
+* where the outputs sit, so both PMOS run at the same VSD and current density.
+xm6r vrep vcm1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xm7r vrep vbref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Miller capacitor across the replica PMOS, the compensation of the replica loop
+xcr vbref vrep sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF
 .ends ota
