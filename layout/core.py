@@ -506,25 +506,32 @@ def draw_ota():
 
     # place the replica xm7r beside them
     x7r = snap(x7 + w7 + 1.0)
-    m7r = mos(cell, x7r, y7, "p", 5.15, 0.5, "bb", lvt=True)
+    m7r = mos(cell, x7r, y7, "p", 5.0, 0.5, "bb", lvt=True)
     for i in (0, 2):
         x = m7r["sd"][i]
-        rect(cell, "m1", x - 0.13, y7 + 5.15, x + 0.13, height - 1.0)
+        rect(cell, "m1", x - 0.13, y7 + 5.0, x + 0.13, height - 1.0)
     gate7r = gate_bar(cell, m7r, "b")
-    xm = m7r["sd"][1]
-    rect(cell, "m1", xm - 0.13, gate7r[1], xm + 0.13, y7 + 0.1)
 
-    # join the replica drains and take vbref to its pin
+    # take the replica gate to the vbref pin
     xb = CX + 19.5
     vias(cell, gate7r[0], gate7r[1] - 0.5, gate7r[2], gate7r[3], "m1", "m3")
     rect(cell, "m3", gate7r[0], gate7r[1] - 0.5, xb + 0.3, gate7r[1] + 0.1)
-    rect(cell, "m3", xb - 0.3, yt + 9.5, xb + 0.3, height)
-    vias(cell, xb - 0.35, yt + 9.5, xb + 0.35, yt + 10.5, "m3", "m4")
-    rect(cell, "m4", xb - 0.35, y6 + 10.5, xb + 0.35, yt + 10.5)
+    rect(cell, "m3", xb - 0.3, gate7r[1] - 0.5, xb + 0.3, height)
+    ota_pin(cell, "vbref", xb - 0.3, height - 1.2, xb + 0.3, height, xb, height - 0.6)
+
+    # join the replica drains as vrep and take it to its pin
+    xr = CX + 21.0
+    xm = m7r["sd"][1]
+    strip_vias(cell, m7r, [1], y7 + 0.5, y7 + 2.0)
+    rect(cell, "m2", xm - 0.16, y7 + 0.5, xr + 0.3, y7 + 2.0)
+    vias(cell, xr - 0.3, y7 + 0.5, xr + 0.3, y7 + 2.0, "m2", "m3")
+    rect(cell, "m3", xr - 0.3, yt + 9.5, xr + 0.3, height)
+    vias(cell, xr - 0.35, yt + 9.5, xr + 0.35, yt + 10.5, "m3", "m4")
+    rect(cell, "m4", xr - 0.35, y6 + 10.5, xr + 0.35, yt + 10.5)
     rect(cell, "m3", xs - 0.3, y6 + 3.4, xs + 0.3, y6 + 11.5)
     vias(cell, xs - 0.35, y6 + 10.5, xs + 0.35, y6 + 11.5, "m3", "m4")
-    rect(cell, "m4", xs - 0.35, y6 + 10.5, xb + 0.35, y6 + 11.5)
-    ota_pin(cell, "vbref", xb - 0.3, height - 1.2, xb + 0.3, height, xb, height - 0.6)
+    rect(cell, "m4", xs - 0.35, y6 + 10.5, xr + 0.35, y6 + 11.5)
+    ota_pin(cell, "vrep", xr - 0.3, height - 1.2, xr + 0.3, height, xr, height - 0.6)
 
     # ------------------------------------------------------------------
     # carry the outputs on metal 4 trunks to the top pins
@@ -946,7 +953,7 @@ def draw_cmfb():
     columns = {net: centre + dx for net, dx in pins_top.items()}
     columns.update({net: centre + dx for net, dx in
                     (("sbotp", -5.4), ("vbref", -3.6), ("ao", -1.8), ("vss", 0.0),
-                     ("aen", 1.8), ("vctl", 3.6), ("sbotn", 5.4))})
+                     ("aen", 1.8), ("vctl", 3.6), ("sbotn", 5.4), ("vrep", -4.5))})
     for net, dx in pins_top.items():
         x = columns[net]
         rect(cell, "m3", x - 0.3, height - 1.2, x + 0.3, height)
@@ -1066,7 +1073,7 @@ def draw_cmfb():
     cmfb_via2(cell, columns["vctl"], 3.0)
     cmfb_column(cell, columns["vctl"], 0, upper["vctl"] + 0.2)
     cmfb_column(cell, columns["vbref"], 0, upper["vbref"] + 0.2)
-    for net in ("vctl", "vbref"):
+    for net in ("vctl", "vbref", "vrep"):
         x = columns[net]
         rect(cell, "m3", x - 0.3, 0, x + 0.3, 1.2)
         label(cell, "m3", x, 0.6, net)
@@ -1089,7 +1096,15 @@ def draw_cmfb():
         terms.append(xs)
     cmfb_track(cell, 4.0, terms)
 
-    cmfb_amp(cell, centre, columns, y_top, y_boot)
+    riser = cmfb_amp(cell, centre, columns, y_top, y_boot)
+    cmfb_replica(cell, centre, columns, riser, 13.8)
+
+    # replica Miller capacitor below the p-side refresh capacitor
+    cap = mim(cell, x_sp, y_cap2, CAP, CAP)
+    x_rep, x_ref = columns["vrep"], columns["vbref"]
+    rect(cell, "m3", cap["bot"][2], 11.3, x_rep + 0.2, 12.1)
+    rect(cell, "m4", cap["top"][2] - 0.5, 14.8, x_ref + 0.2, 15.6)
+    vias(cell, x_ref - 0.2, 15.0, x_ref + 0.2, 15.4, "m3", "m4")
     return cell
 
 
@@ -1203,6 +1218,7 @@ def cmfb_amp(cell, centre, columns, y_top, y_boot):
         rect(cell, "m1", x - 0.13, y_bar[0], x + 0.13, y_m + 0.1)
     rect(cell, "m1", x_vdd - 0.25, y_bar[0], md[3] + 0.13, y_bar[1])
     rect(cell, "m1", x_vdd - 0.25, 1.0, x_vdd + 0.25, y_bar[1])
+    riser = (x_vdd, y_bar[0])
 
     # am strap with the gates, ao strap to its column
     y_ao2, y_mm = 11.65, 12.15
@@ -1220,6 +1236,109 @@ def cmfb_amp(cell, centre, columns, y_top, y_boot):
     rect(cell, "m2", columns["ao"] - 0.16, y_ao2 - 0.16, md[2] + 0.16, y_ao2 + 0.16)
     cmfb_via2(cell, columns["ao"], y_ao2)
     cmfb_column(cell, columns["ao"], y_ao - 0.2, y_boot + PLAN["upper"]["enbi"] + 0.2)
+    return riser
+
+
+def cmfb_replica(cell, centre, columns, riser, y0):
+    """Replica-loop amplifier above the reset-loop amplifier, ring bottom at y0."""
+    # input pair, ABBA: xr1 on the outer fingers
+    xp = centre - mos_width(1.0, 4) / 2
+    y_pair = y0 + 2.4
+    pair = mos(cell, xp, y_pair, "n", 2.0, 1.0, "bttb", lvt=True)
+    gate_bar(cell, pair, "b")
+    gate_bar(cell, pair, "t")
+    sd = pair["sd"]
+    y_vb, y_rt, y_rd = y_pair + 0.35, y_pair + 1.0, y_pair + 1.65
+
+    # tail xr5 on the right
+    x5 = xp + mos_width(1.0, 4) + 1.0
+    tail = mos(cell, x5, y_pair + 0.5, "n", 1.0, 2.0, "b")
+    gate_bar(cell, tail, "b")
+    x_link = x5 - 0.5
+
+    # guard ring
+    rx1, rx2 = xp - 1.6, x5 + mos_width(2.0, 1) + 0.9
+    ry2 = y0 + 5.71
+    ring(cell, rx1, y0, rx2, ry2, "p")
+
+    # pair straps: rt to the tail, vbref to its column, rd over to the mirror
+    xt = tail["sd"][0]
+    for x in (sd[1], sd[3], xt):
+        cmfb_via1(cell, x, y_rt)
+    rect(cell, "m2", sd[1] - 0.16, y_rt - 0.16, xt + 0.16, y_rt + 0.16)
+    cmfb_via1(cell, sd[2], y_vb)
+    rect(cell, "m2", columns["vbref"] - 0.16, y_vb - 0.16, sd[2] + 0.16, y_vb + 0.16)
+    cmfb_via2(cell, columns["vbref"], y_vb)
+    for x in (sd[0], sd[4]):
+        cmfb_via1(cell, x, y_rd)
+    rect(cell, "m2", sd[0] - 0.16, y_rd - 0.16, x_link + 0.16, y_rd + 0.16)
+
+    # vrep up its column onto the xr1 gates
+    yb = sum(pair["rows"]["b"]) / 2
+    hb = pair["heads"]["b"][0]
+    xg = snap((hb[0] + hb[1]) / 2)
+    cmfb_via1(cell, xg, yb)
+    rect(cell, "m2", columns["vrep"] - 0.185, yb - 0.16, xg + 0.16, yb + 0.16)
+    cmfb_via2(cell, columns["vrep"], yb)
+    cmfb_column(cell, columns["vrep"], 0, yb + 0.2)
+
+    # vcm onto the xr2 gates
+    yv = sum(pair["rows"]["t"]) / 2
+    xv = pair["heads"]["t"][0][0] + 0.2
+    cmfb_via1(cell, xv, yv)
+    rect(cell, "m2", columns["vcm"] - 0.185, yv - 0.16, xv + 0.16, yv + 0.16)
+    cmfb_via2(cell, columns["vcm"], yv)
+
+    # icmfb line under the pair
+    y_ic = y0 + 0.8
+    h = tail["heads"]["b"][0]
+    x = snap((h[0] + h[1]) / 2)
+    yg5 = sum(tail["rows"]["b"]) / 2
+    cmfb_via1(cell, x, yg5)
+    rect(cell, "m2", x - 0.16, y_ic, x + 0.16, yg5)
+    cmfb_track(cell, y_ic, [x, columns["icmfb"]])
+    cmfb_via2(cell, columns["icmfb"], y_ic)
+
+    # xr5 source into the ring, ring to vss
+    xs5 = tail["sd"][1]
+    rect(cell, "m1", xs5 - 0.13, y_pair + 1.4, xs5 + 0.13, y_pair + 2.2)
+    rect(cell, "m1", xs5 - 0.13, y_pair + 1.9, rx2 - 0.1, y_pair + 2.2)
+    y_vss = ry2 - 0.205
+    cmfb_via1(cell, columns["vss"], y_vss)
+    cmfb_via2(cell, columns["vss"], y_vss)
+
+    # PMOS mirror, ABBA, in a well with a tie on each side
+    y_m = y0 + 6.8
+    mirror = mos(cell, xp, y_m, "p", 1.0, 1.0, "tttt")
+    gate_bar(cell, mirror, "t")
+    md = mirror["sd"]
+    ties = (xp - 0.81, xp + mos_width(1.0, 4) + 0.4)
+    for xn in ties:
+        tap(cell, xn, y_m, xn + 0.41, y_m + 1.0, "n")
+    rect(cell, "nwell", ties[0] - 0.18, y_m - 0.18, ties[1] + 0.59, y_m + 1.18)
+
+    # vdd bar under the mirror, fed by the reset amplifier's riser
+    x_vdd, y_low = riser
+    y_bar = (y0 + 5.85, y0 + 6.15)
+    for x in (md[1], md[3], ties[0] + 0.205, ties[1] + 0.205):
+        rect(cell, "m1", x - 0.13, y_bar[0], x + 0.13, y_m + 0.1)
+    rect(cell, "m1", x_vdd - 0.25, y_bar[0], ties[1] + 0.335, y_bar[1])
+    rect(cell, "m1", x_vdd - 0.25, y_low, x_vdd + 0.25, y_bar[1])
+
+    # rd strap with the gates, vbref strap to its column
+    y_vb2, y_rd2 = y_m + 0.25, y_m + 0.75
+    for x in (md[0], md[4]):
+        cmfb_via1(cell, x, y_rd2)
+    rect(cell, "m2", md[0] - 0.16, y_rd2 - 0.16, x_link + 0.16, y_rd2 + 0.16)
+    yg = sum(mirror["rows"]["t"]) / 2
+    hs = mirror["heads"]["t"]
+    xg = snap((hs[3][0] + hs[3][1]) / 2)
+    cmfb_via1(cell, xg, yg)
+    rect(cell, "m2", xg - 0.16, yg - 0.16, x_link + 0.16, yg + 0.16)
+    rect(cell, "m2", x_link - 0.16, y_rd - 0.16, x_link + 0.16, yg + 0.16)
+    cmfb_via1(cell, md[2], y_vb2)
+    rect(cell, "m2", columns["vbref"] - 0.16, y_vb2 - 0.16, md[2] + 0.16, y_vb2 + 0.16)
+    cmfb_via2(cell, columns["vbref"], y_vb2)
 
 
 # ---------------------------------------------------------------------------
@@ -1554,7 +1673,7 @@ def draw_trimdac():
 # through two channels, with vdd and vss straps on met3 down both sides
 
 CHANNEL_LOW = 5.0       # trim DAC to OTA: out1a, out1b, iota
-CHANNEL_HIGH = 6.0      # OTA to CMFB: outp, outn, vctl, vbref
+CHANNEL_HIGH = 6.0      # OTA to CMFB: outp, outn, vctl, vbref, vrep
 MARGIN = 2.0            # pin stubs past the blocks at the top and bottom edges
 STRAP = 2.0             # supply strap width
 PORTS = {"inp": "sumn", "inn": "sump", "t0": "trim0", "t1": "trim1", "t2": "trim2",
@@ -1677,9 +1796,9 @@ def draw_core():
     rect(cell, "m4", -edge, y_iota - 0.3, x_iota + 0.3, y_iota + 0.3)
     label(cell, "m4", -edge + 0.5, y_iota, "iota")
 
-    # channel above the OTA: outputs, control and reference to the CMFB
+    # channel above the OTA: outputs, control, reference and replica drain to the CMFB
     high_top, high_bottom = cmfb_box[1], ota_box[3]
-    tracks = {"outp": 1.5, "outn": 1.5, "vctl": 3.0, "vbref": 4.5}
+    tracks = {"outp": 1.5, "outn": 1.5, "vctl": 3.0, "vbref": 4.5, "vrep": 1.5}
     for net, dy in tracks.items():
         width = 1.0 if net in ("outp", "outn") else 0.6
         jog(cell, pin_at(pins["ota"], net, "top"), high_bottom,

@@ -74,3 +74,14 @@ def test_short_or_missing_record_fails(tmp_path):
         startup.measure(tmp_path / "startup.txt")
     with pytest.raises(MeasureError):
         startup.measure(tmp_path / "absent.txt")
+
+
+# Check the common-mode error over the last 1 us, held samples only, either sign
+@pytest.mark.parametrize("level", [6.5e-3, -8.25e-3])
+def test_common_mode_error(tmp_path, level):
+    time = np.arange(0, startup.RECORD_END + GRID / 2, GRID)
+    plus = decay(time, 0.3, 0.2e-6, spike=0.05) + level + 2e-3
+    minus = decay(time, -0.3, 0.2e-6, spike=0.05) + level - 2e-3
+    write(tmp_path / "startup.txt", plus, minus, time)
+    error = startup.measure(tmp_path / "startup.txt")["cm_error_mv"]
+    assert error == pytest.approx(level * 1e3, abs=1e-3)

@@ -14,7 +14,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ["switches", "clockgen", "bias", "trimdac", "stability", "headroom", "settling"]
+BENCHES = ["switches", "clockgen", "bias", "trimdac", "stability", "headroom", "settling", "startup"]
 SIGNOFF = "signoff/ullsift.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
@@ -163,11 +163,11 @@ def write(config_path, config, results, run_line, changed):
         "To change it, edit the script or the configuration and run the target again.",
         "",
         "The locked corners pair slow transistors with high passives and fast ones with low. "
-        "Here each block bench and the whole filter's settling bench run once at the crossings, where supply, "
+        "Here each block bench and the whole filter's settling and startup benches run once at the crossings, where supply, "
         "temperature and passives are set against those pairs, and at both process skews. "
-        "Every run uses the schematics and the limits of the sign-off rows.",
+        "Every run uses the netlists and the limits of the sign-off rows: the extracted core, and the schematics of the other blocks.",
         "",
-        "The target runs two benches at a time and takes about 10 minutes. "
+        "The target runs two benches at a time and takes about 20 minutes. "
         "It ends with an error when a bench could not run, or when a source file changed during the run. "
         "A missed row is shown here and does not stop it.",
         "",
@@ -255,7 +255,7 @@ def main():
     # run the slowest bench first, so that the two slots finish together
     shutil.rmtree(ROOT / OUT, ignore_errors=True)
     corners = [corner["name"] for corner in config["corner"]]
-    order = sorted(BENCHES, key=lambda bench: bench != "settling")
+    order = sorted(BENCHES, key=lambda bench: bench not in ("settling", "startup"))
     jobs = [(bench, corner) for bench in order for corner in corners]
     print(f"crossings: {len(jobs)} runs, {args.jobs} at a time, into {OUT}/")
     results = []
