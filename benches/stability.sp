@@ -104,6 +104,13 @@ foreach code 32 0 63
           let skip = 1
         end
       end
+
+      * The trim DAC holds the first stage's common mode, so the replica loop is run at code 32 alone
+      if $kind = 2
+        if $code ne 32
+          let skip = 1
+        end
+      end
       if skip = 0
         let index = $case + 1
         set name = $names[$&index]
