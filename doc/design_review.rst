@@ -214,3 +214,30 @@ row names another run.
      - clean-clone runs of ``.ci/run`` on commit 57b46a2 on 8 cores and on two
        cores (``taskset -c 0,1``), with the minutes of each bench, in the
        README's Sign-off time table
+   * - V3
+     - The outputs' common mode follows the diode-connected replica's drain
+       level: -16.4 mV at ss_cold and +16.6 mV at ff_cold, and 21.5 and
+       24.5 mV from vcm at two crossings, where start-up never ends (startup
+       bench on commit 57b46a2).
+     - high
+     - A five-transistor amplifier in the CMFB drives vbref so that the
+       replica's drain sits at vcm, compensated by a 0.25 pF Miller capacitor
+       across the replica PMOS. In rst the resistive sense still drives the
+       control node.
+     - startup bench rows cm_error (within 10 mV at every corner) and
+       startup, stability bench row replica_stability (at least 60 degrees),
+       and ``make crossings``, which runs the startup bench at every crossing
+       including slow transistors with high passives at 1.98 V and 125 C
+   * - Q3
+     - The replica amplifier leaves the CMFB's own clocked error, about -6 mV
+       at ss_cold and more with low passives.
+     - medium
+     - The replica part and the clocked part were measured apart at the
+       corners and two crossings before and after the change
+       (doc/common_mode.md). On the extracted core the clocked part is +1.3
+       to +3.2 mV and the held common mode -4.7 to +3.0 mV. The row holds
+       within 10 mV at every crossing, but three crossings miss the 5 mV
+       design target (-8.0 mV worst, fs_cold), and dummy switches have not
+       been tried yet.
+     - cm_rst and cm_split benches (doc/common_mode.md), row cm_error at
+       every corner and in ``make crossings``

@@ -24,43 +24,45 @@ Each side samples its input on C1 in phase 1 and moves the charge onto its own s
 
 The DC gain is C1/C3 = 1 and the pole is p = C2/(C2 + C3) = 11/15, which puts -3.03 dB at 500 kHz. The unit capacitor is a 0.25 pF cap_mim_m3_1, with C1 = C3 = 4 units and C2 = 11 units on each side. The summing nodes and every reference plate sit at vcmi (about 0.45 V), where an NMOS transmission gate conducts at every corner, and the switches that pass signal levels (S1b, S7b and the CMFB's output and vcm switches) have bootstrapped gates.
 
-The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS input pair runs at 160 uA with its bulk at vdd, its LVT NMOS first-stage loads are diode-connected for common mode through a resistive sense, and its LVT NMOS second stage runs at about 450 uA a side. The bulk at vdd lifts the tail by body effect most at fast and hot, where the pair's VSG is smallest, so the pair stays saturated at every corner. A switched-capacitor CMFB drives the second-stage PMOS sources against a replica of the second stage. While rst is high the summing nodes are tied to vcmi and a resistive sense with a small amplifier holds the output common mode at vcm, so the OTA compares its own offset open loop for the trim search. The trim DAC's reference current comes from a replica of the input pair whose gates sit 16.5 mV apart, so the trim step at the OTA input is a fixed fraction of that voltage and holds over temperature.
+The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS input pair runs at 160 uA with its bulk at vdd, its LVT NMOS first-stage loads are diode-connected for common mode through a resistive sense, and its LVT NMOS second stage runs at about 450 uA a side. The bulk at vdd lifts the tail by body effect most at fast and hot, where the pair's VSG is smallest, so the pair stays saturated at every corner. A switched-capacitor CMFB drives the second-stage PMOS sources against a 1/12 replica of the second stage, whose drain a small amplifier holds at vcm, so the outputs' common mode stays within a few millivolts of vcm at every corner. While rst is high the summing nodes are tied to vcmi and a resistive sense with a small amplifier holds the output common mode at vcm, so the OTA compares its own offset open loop for the trim search. The trim DAC's reference current comes from a replica of the input pair whose gates sit 16.5 mV apart, so the trim step at the OTA input is a fixed fraction of that voltage and holds over temperature.
 
 ## Results
 
-The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit 57b46a2, in a fresh clone with an empty HOME on an idle 8-core machine, which took 22.5 minutes (the whole filter's specification 19.1 minutes of it, the planted faults 1.8 minutes) and ended SIGNOFF PASS for both configurations. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
+The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit c01522e, in a fresh clone with an empty HOME on four cores (`taskset -c 4-7`, with `make crossings` on two others), which took 41.7 minutes and ended SIGNOFF PASS for both configurations. The Sign-off time section below gives the run times on 8 and on two cores. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
 
 | Figure | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.027 | -3.026 | -3.028 | -3.028 | -3.025 |
-| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.020 | -0.025 | -0.018 | -0.017 | -0.037 |
-| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0016 | 0.0041 | 0.0031 | 0.0073 | 0.0033 |
-| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 75.6 | 75.4 | 74.4 | 76.0 | 74.8 |
-| Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 71.3 | 74.4 | 81.7 | 68.7 | 66.1 |
+| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.028 | -3.027 | -3.028 | -3.028 | -3.025 |
+| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.020 | -0.025 | -0.018 | -0.017 | -0.038 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0017 | 0.0042 | 0.0033 | 0.0105 | 0.0033 |
+| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 74.8 | 75.7 | 74.6 | 74.5 | 74.0 |
+| Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 71.3 | 74.4 | 81.7 | 68.5 | 66.1 |
 | Differential loop phase margin (deg) | at least 60 | schematic parts | 72.1 | 74.2 | 82.5 | 68.8 | 66.7 |
-| Common-mode loop phase margin (deg) | at least 45 | schematic parts | 109.8 | 113.5 | 116.2 | 106.8 | 105.8 |
-| Start-up to within 20 mV (us) | at most 5 | extracted core, gate-level logic | 0.12 | 0.32 | 4.12 | 1.12 | 0.12 |
-| Strobe fall ahead of ph2 (ns) | at least 1 | gate-level logic, schematic clock generator | 3.57 | 4.81 | 4.39 | 2.87 | 3.58 |
-| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0000 | 0.0001 | -0.0002 | 0.0001 | 0.0000 |
-| Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 358 | 230 | 83 | 473 | 129 |
+| Common-mode loop phase margin (deg) | at least 45 | schematic parts | 109.6 | 113.4 | 116.2 | 106.5 | 105.4 |
+| Replica loop phase margin (deg) | at least 60 | schematic parts | 75.0 | 76.7 | 80.2 | 73.8 | 74.1 |
+| Start-up to within 20 mV (us) | at most 5 | extracted core, gate-level logic | 0.12 | 0.32 | 2.62 | 0.62 | 0.22 |
+| Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted core, gate-level logic | -0.28 | +2.80 | -3.17 | -3.53 | +1.75 |
+| Strobe fall ahead of ph2 (ns) | at least 1 | gate-level logic, schematic clock generator | 3.58 | 4.81 | 4.39 | 3.03 | 3.56 |
+| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0004 | 0.0001 | -0.0002 | 0.0002 | 0.0000 |
+| Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 358 | 230 | 83 | 478 | 173 |
 | Trim correction drift over temperature (%) | at most 10 | schematic parts | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
 
 | Figure | Limit | Netlist | Result | Where |
 |---|---|---|---|---|
-| Offset after trim | at most 0.5 mV | extracted core | 0.230 mV | tt, worst of 30 samples (codes 11 to 43) |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.420 mV | tt, worst of 30 samples |
-| Supply rejection, mismatch | at least 46 dB | extracted core | 53.6 dB | tt, worst of 5 samples |
+| Offset after trim | at most 0.5 mV | extracted core | 0.242 mV | tt, worst of 30 samples |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.401 mV | tt, worst of 30 samples |
+| Supply rejection, mismatch | at least 46 dB | extracted core | 53.1 dB | tt, worst of 5 samples |
 | Power | at most 3 mW | extracted core | 2.33 mW | tt |
 | DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted core | -0.019 dB | ss_cold |
-| Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.140 LSB | tt, worst of 30 samples |
+| Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.135 LSB | tt, worst of 30 samples |
 | Input-referred noise (stretch) | at most 150 uV | schematic parts | 278 uV, unmet | tt, estimate |
 | SFDR on the model (stretch) | at least 70 dB | model | 96.3 dB | tt |
 | Control logic bench failures, unknown outputs after reset | 0 | RTL and model | 0, 0 | Icarus |
 | Flow violations, slack at slow and fast with 5% derate | 0, at least 0 ns | routed logic | 0, 0.416 ns, 0.304 ns | OpenSTA |
 
-"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles 16.4 mV below vcm at ss_cold and 16.6 mV above it at ff_cold, because the CMFB's replica sits at vbref rather than at vcm (doc/failures.md), so start-up at ss_cold takes 4.12 us of the 5 us allowed. The worst mismatch sample rejects the supply ripple by 53.6 dB, above the 46 dB limit but below the 56 dB design target.
+"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.6 mV of vcm at every corner, because the CMFB's replica drain is held at vcm (doc/common_mode.md). Start-up at ss_cold takes 2.62 us, a little over the 2.5 us design target. The worst mismatch sample rejects the supply ripple by 53.1 dB, above the 46 dB limit but below the 56 dB design target.
 
-The block benches, the headroom bench and the settling bench were run at six crossings of process, supply, temperature and passives by `make crossings` on the schematic core at commit 9f76cca, and every row held (doc/crossings.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
+The block benches and the headroom, settling and startup benches were run at seven crossings of process, supply, temperature and passives by `make crossings` on commit c01522e, with the extracted core, and every row held (doc/crossings.md). The output common mode stays within 10 mV of vcm there, -8.0 mV at worst (fs_cold), but three crossings miss its 5 mV design target (doc/common_mode.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
 
 ## Layout
 
@@ -75,6 +77,7 @@ The picture is made by `make layout-png` (tools/layout_png.py), with the implant
 - The Miller capacitors and nulling resistors, the common-mode sense resistors and their bypass capacitors are placed mirror-symmetric about the axis.
 - The trim DAC's 79 units are strips in one row under shared gates. Each bit's units and the reference's are placed mirror-symmetric about the centre strip, so every centroid lies on the axis, with two dummy strips at each end, a p-tap guard ring and a tie row across the middle.
 - The CMFB's clocks enter at its top edge and stay in its upper part, and none of its signal or clock wires runs over the OTA.
+- The replica amplifier sits in the CMFB's centre above the rst amplifier, with its own guard rings, and its 0.25 pF Miller capacitor sits below the left refresh capacitor. That capacitor has no partner on the right, so the CMFB is not quite mirror-symmetric.
 
 signoff/core.toml signs the core off (SIGNOFF PASS in the run above): KLayout's and Magic's DRC find no error, netgen matches the layout to the schematic, and the stability row holds on the extracted netlist at all five corners. The planted fault pair_drain_swapped (tests/cases/pair_drain_swapped.patch) swaps the drain straps of two units of the input pair, and LVS catches it. The extracted core carries 2314 fF of wiring capacitance (core.wiring_fF).
 
@@ -162,7 +165,7 @@ Four longer runs are kept out of CI and their results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | the block benches, the headroom bench and the settling bench at six crossings of process, supply, temperature and passives (about 11 minutes on commit 9f76cca) | doc/crossings.md, generated |
+| `make crossings` | the block benches and the headroom, settling and startup benches at seven crossings of process, supply, temperature and passives (about 25 minutes on commit c01522e) | doc/crossings.md, generated |
 | `make trim-range` | the trim procedure on two copies with a planted offset at the OTA input that needs codes near 4 and 59 | doc/trim_range.md |
 | `make model-spectra` | the model bench at each corner, then a 4096-sample spectrum of the model at 1.6 Vpp with its largest spurs | doc/model_spectra.md, generated |
 | `make model-trim` | the model bench on 30 mismatch samples at tt, then the trim procedure on the model for 1000 offsets drawn from their spread | doc/model_trim.md, generated |
@@ -189,7 +192,7 @@ The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-mi
 | 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
 | two cores, other simulations on the other six | 70.8 minutes | 139.2 minutes |
 
-The two-core run meets its budgets. On 8 cores the same runs need 147.3 CPU-minutes, over the 140 minutes of the budget, because eight simulations at once share the machine's caches and memory. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
+The two-core run meets its budgets. The replica loop that commit c01522e adds to the stability bench raises that bench from 2.2 to 3.1 minutes, and its clean-clone run, on four cores beside `make crossings` on two others, took 41.7 minutes and 153.9 CPU-minutes (the simulations shared the machine with six others), so the two-core figures of the final design were not measured again. On 8 cores the same runs need 147.3 CPU-minutes, over the 140 minutes of the budget, because eight simulations at once share the machine's caches and memory. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
 
 ## Trim procedure
 

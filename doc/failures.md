@@ -128,3 +128,13 @@ On a machine of two cores the same sign-off took 88.1 minutes and 174 CPU-minute
 
 ## Supply rejection near the simulator's resolution
 At about 75 dB the corners' supply rejection is read from an output ripple of about 2 uV, and it moved by up to 1.6 dB when the psrr bench's step cap went from 0.5 to 1 or 2 ns, or when its reading window moved by a microsecond. The worst mismatch sample, which binds the row, read 64.7 dB with a 1 ns cap, 53.6 dB with 0.5 ns and 54.2 dB with 0.25 ns (`signoff sim` at tt, samples 1 and 2, on commit d7ca154 with the cap changed). The likely cause is the charge injected at the clock edges, whose swing follows vdd and whose mismatch between the sides is a small difference of two large charges that a coarse step resolves less well; no run has separated it. The step cap stays at 0.5 ns, and a change of the psrr bench is judged on the worst mismatch sample.
+
+## Output common mode outside the band at two crossings
+With the replica PMOS diode-connected, the outputs' common mode followed the gap between vbref and the control level that the second stage needs. At slow transistors with low passives (1.62 V, -40 C) and with high passives (1.98 V, 125 C) the held outputs stayed 21.5 and 24.5 mV from vcm, so the startup bench never found them inside its 20 mV band (startup bench at both crossings, commit 57b46a2). The gap was -15 to +21 mV over the corners and crossings, and the CMFB's own switches added -3.4 to +4.4 mV (doc/common_mode.md). A five-transistor amplifier in the CMFB now drives vbref so that the replica's drain sits at vcm. The held common mode in cm_split is -4.7 to +3.0 mV on the extracted core, the startup bench's row cm_error holds within 10 mV at every corner and crossing (-8.0 mV worst, fs_cold), and start-up takes at most 2.62 us (ss_cold), a little over the 2.5 us design target.
+
+## Replica loop read around its own compensation
+The first loop-gain run of the replica loop crossed over at 97 to 875 MHz, with the phase rising from +46 degrees in phase 2. The Miller capacitor was written into the CMFB's subcircuit, on the amplifier's side of the break at vbref, so it closed a loop of its own that the double injection did not open. The capacitor now belongs to the OTA's subcircuit beside the replica, the loop is broken at the amplifier's input (vrep), and the loop crosses over near 11 MHz with 74 to 80 degrees of margin (stability bench, every corner).
+
+## LVT mirror in the replica amplifier
+LVT PMOS of 1/2 um in the amplifier's mirror, at the replica's current density, were tried to bring the mirror's diode to the level of vbref. The remaining gap moved from -0.9 to -3.0 mV to -1.2 to -3.3 mV on the schematic (cm_split at the corners and crossings), so the mirror stays 2/1 um standard-threshold PMOS.
+
