@@ -1108,6 +1108,22 @@ def draw_cmfb():
     return cell
 
 
+def cmfb_mirror_straps(cell, mirror, md, x_link, y_diode, y_low, y_out, x_out):
+    """Join a PMOS mirror's diode drains to its gates down the link at x_link, and its output drain to the column at x_out."""
+    for x in (md[0], md[4]):
+        cmfb_via1(cell, x, y_diode)
+    rect(cell, "m2", md[0] - 0.16, y_diode - 0.16, x_link + 0.16, y_diode + 0.16)
+    yg = sum(mirror["rows"]["t"]) / 2
+    hs = mirror["heads"]["t"]
+    xg = snap((hs[3][0] + hs[3][1]) / 2)
+    cmfb_via1(cell, xg, yg)
+    rect(cell, "m2", xg - 0.16, yg - 0.16, x_link + 0.16, yg + 0.16)
+    rect(cell, "m2", x_link - 0.16, y_low - 0.16, x_link + 0.16, yg + 0.16)
+    cmfb_via1(cell, md[2], y_out)
+    rect(cell, "m2", x_out - 0.16, y_out - 0.16, md[2] + 0.16, y_out + 0.16)
+    cmfb_via2(cell, x_out, y_out)
+
+
 def cmfb_amp(cell, centre, columns, y_top, y_boot):
     """Reset-loop amplifier below the centre switches."""
     # input pair, ABBA: xa1 on the outer fingers
@@ -1223,18 +1239,7 @@ def cmfb_amp(cell, centre, columns, y_top, y_boot):
     # am strap with the gates, ao strap to its column
     y_ao2, y_mm = 11.65, 12.15
     x_link = x6 - 0.5
-    for x in (md[0], md[4]):
-        cmfb_via1(cell, x, y_mm)
-    rect(cell, "m2", md[0] - 0.16, y_mm - 0.16, x_link + 0.16, y_mm + 0.16)
-    yg = sum(mirror["rows"]["t"]) / 2
-    hs = mirror["heads"]["t"]
-    xg = snap((hs[3][0] + hs[3][1]) / 2)
-    cmfb_via1(cell, xg, yg)
-    rect(cell, "m2", xg - 0.16, yg - 0.16, x_link + 0.16, yg + 0.16)
-    rect(cell, "m2", x_link - 0.16, y_am - 0.16, x_link + 0.16, yg + 0.16)
-    cmfb_via1(cell, md[2], y_ao2)
-    rect(cell, "m2", columns["ao"] - 0.16, y_ao2 - 0.16, md[2] + 0.16, y_ao2 + 0.16)
-    cmfb_via2(cell, columns["ao"], y_ao2)
+    cmfb_mirror_straps(cell, mirror, md, x_link, y_mm, y_am, y_ao2, columns["ao"])
     cmfb_column(cell, columns["ao"], y_ao - 0.2, y_boot + PLAN["upper"]["enbi"] + 0.2)
     return riser
 
@@ -1327,18 +1332,7 @@ def cmfb_replica(cell, centre, columns, riser, y0):
 
     # rd strap with the gates, vbref strap to its column
     y_vb2, y_rd2 = y_m + 0.25, y_m + 0.75
-    for x in (md[0], md[4]):
-        cmfb_via1(cell, x, y_rd2)
-    rect(cell, "m2", md[0] - 0.16, y_rd2 - 0.16, x_link + 0.16, y_rd2 + 0.16)
-    yg = sum(mirror["rows"]["t"]) / 2
-    hs = mirror["heads"]["t"]
-    xg = snap((hs[3][0] + hs[3][1]) / 2)
-    cmfb_via1(cell, xg, yg)
-    rect(cell, "m2", xg - 0.16, yg - 0.16, x_link + 0.16, yg + 0.16)
-    rect(cell, "m2", x_link - 0.16, y_rd - 0.16, x_link + 0.16, yg + 0.16)
-    cmfb_via1(cell, md[2], y_vb2)
-    rect(cell, "m2", columns["vbref"] - 0.16, y_vb2 - 0.16, md[2] + 0.16, y_vb2 + 0.16)
-    cmfb_via2(cell, columns["vbref"], y_vb2)
+    cmfb_mirror_straps(cell, mirror, md, x_link, y_rd2, y_rd, y_vb2, columns["vbref"])
 
 
 # ---------------------------------------------------------------------------
