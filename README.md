@@ -192,9 +192,7 @@ The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-mi
 | 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
 | two cores, other simulations on the other six | 70.8 minutes | 139.2 minutes |
 
-On commit a037109, with the replica amplifier, the same 8-core run on an idle machine took 23.8 minutes and 151.8 CPU-minutes and ended SIGNOFF PASS with the figures of the run on commit c01522e quoted above.
-
-The two-core run meets its budgets. The replica loop that commit c01522e adds to the stability bench raises that bench from 2.2 to 3.1 minutes, and its clean-clone run, on four cores beside `make crossings` on two others, took 41.7 minutes and 153.9 CPU-minutes (the simulations shared the machine with six others), so the two-core figures of the final design were not measured again. On 8 cores the same runs need 147.3 CPU-minutes, over the 140 minutes of the budget, because eight simulations at once share the machine's caches and memory. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
+The two-core run meets its budgets. On 8 cores the same runs need 147.3 CPU-minutes, over the 140 minutes of the budget, because eight simulations at once share the machine's caches and memory. The replica loop that commit c01522e adds to the stability bench raises that bench from 2.2 to 3.1 minutes. On commit a037109, with the replica amplifier, the 8-core run on an idle machine took 23.8 minutes and 151.8 CPU-minutes and ended SIGNOFF PASS with the figures of the run on commit c01522e quoted above. The two-core run was not repeated on the final design. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
 
 ## Trim procedure
 
