@@ -9,7 +9,7 @@ Two benches split the error, each run with `signoff sim` at the five corners (si
 | Bench | State | Figures |
 |---|---|---|
 | cm_rst | operating point with rst high, clk low, inputs at vcm, code 32 | rst_cm_mv, the outputs' common mode less vcm, and rst_gap_mv, vctl - vbref |
-| cm_split | clocked with rst low for 3 us from both outputs at vcm, read 2 ns before the last rising clk | clocked_cm_mv, the held common mode less vcm, and clocked_gap_mv, vctl - vbref at the same instant |
+| cm_split | clocked with rst low for 3 us from both outputs at vcm, read at 2.918 us, just before the last rising clk | clocked_cm_mv, the held common mode less vcm, and clocked_gap_mv, vctl - vbref at the same instant |
 
 The clocked part is clocked_cm_mv less clocked_gap_mv. The startup bench's row cm_error reads the same common mode as the mean over the last microsecond of a start-up from an all-zero state.
 
