@@ -4,7 +4,7 @@ CONFIG := signoff/ullsift.toml
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all layout layout-png test response signoff sim crossings clean trim-range model-spectra model-trim logic flow
+.PHONY: all layout layout-png test response signoff sim crossings clean trim-range noise-check model-spectra model-trim logic flow
 
 all: layout logic flow
 
@@ -30,6 +30,9 @@ signoff: all
 
 trim-range: layout logic
 	$(PYTHON) tools/trim_range.py
+
+noise-check: layout logic
+	$(PYTHON) tools/noise_check.py
 
 crossings: layout logic
 	$(PYTHON) tools/crossings.py

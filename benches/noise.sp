@@ -32,7 +32,9 @@ alter vph2b dc=0
 op
 let kelvin = v(kelvin)
 set kelvin = "$&kelvin"
-noise v(outp,outn) vcm dec 20 1k 2g
+* one summary point, so that every generator's integrated noise is kept for measure/noise.py
+noise v(outp,outn) vcm dec 20 1k 2g 1
+print all > noise_contrib.txt
 let ota_var = onoise_total^2
 
 * switch noise on the unit arrays

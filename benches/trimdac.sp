@@ -82,6 +82,17 @@ let dnl_max_lsb = vecmax(dnl)
 let total_spread_pct = 100 * (vecmax(total) - vecmin(total)) / total_mean
 let full_scale_ua = 1e6 * total_mean
 
+* read the pair's gm for the trim span
+* The span is the DAC's differential current from code 0 to code 63 over the gm of
+* one input device, the OTA input offset that it cancels, doubled at the filter input
+* by the network's (C1 + C3) / C3.
+op
+let gm_pair = @m.xota.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+setplot const
+let gm1 = op1.gm_pair
+destroy op1
+let trim_span_mv = 1e3 * 2 * abs(diff[63] - diff[0]) / gm1
+
 * move outa at code 63
 alter vouta dc = 0.5
 op
@@ -126,6 +137,7 @@ if done = 64
   echo full_scale_ua = $&full_scale_ua
   echo idac_v = $&idac_v
   echo idac_ua = $&idac_ua
+  echo trim_span_mv = $&trim_span_mv
 end
 if point = 3
   echo tracking_pct = $&tracking_pct

@@ -300,7 +300,7 @@ def res_hpo(cell, x0, y0, w, segs, ls, pitch=None, first="bottom"):
 # ---------------------------------------------------------------------------
 # OTA
 
-OTA_WIDTH = 124.0
+OTA_WIDTH = 138.4
 CX = OTA_WIDTH / 2
 
 
@@ -335,7 +335,8 @@ def draw_ota():
     y6 = 3.4                          # second-stage NMOS row
     ytap_inner = y6 + 16.2            # ptap strip between the NMOS rows
     y34 = y6 + 17.2                   # first-stage loads
-    ring_n_top = y34 + 11.71
+    w34 = 7.5
+    ring_n_top = y34 + w34 + 1.71
     yvcm = ring_n_top + 0.5           # vcm1 line on metal 1
     ring_p_bot = yvcm + 1.4
     yp = ring_p_bot + 0.41 + 1.3      # input pair
@@ -344,13 +345,30 @@ def draw_ota():
     y7 = yt + 15 + 1.6                # PMOS current sources
     height = snap(y7 + 15 + 2.6)
 
+    # set out the columns as distances from the axis
+    ring_n = 23.0                     # NMOS ring, wide enough for the first-stage trunks
+    wp = mos_width(1.0, 26)
+    ring_p = snap(wp / 2 + 2.245)     # pair ring
+    x_in = 20.2                       # input verticals
+    x_first = 21.7                    # first-stage output trunks
+    wt = mos_width(2.0, 12)
+    wr = mos_width(2.0, 2)
+    edge_t = snap(wr / 2 + 0.8 + wt)  # tail row
+
+    # The vdd strap and the output trunk above it run over the tail's outer finger,
+    # so that the Miller capacitor can start at the tail row's edge and the OTA
+    # stays within the trim DAC's width. The strap is wide metal and keeps 0.325 um
+    # from the tail-node band.
+    strap = (snap(edge_t - 1.95), snap(edge_t + 0.965))
+    trunk = (snap(edge_t - 1.95), edge_t)
+
     # draw the supply rails
     ota_rail(cell, 0, 2.0, "vss")
     ota_rail(cell, height - 2.0, height, "vdd")
 
     # ------------------------------------------------------------------
     # ring the NMOS group with ptap on the vss rail
-    ring(cell, CX - 18.5, 0.3, CX + 18.5, ring_n_top, "p")
+    ring(cell, CX - ring_n, 0.3, CX + ring_n, ring_n_top, "p")
 
     # place xm6a (A) and xm6b (B) as ABBA ABBA in two-finger units
     w6 = mos_width(1.0, 16)
@@ -368,27 +386,29 @@ def draw_ota():
 
     # place the replica xm6r beside them
     x6r = snap(x6 + w6 + 1.0)
-    m6r = mos(cell, x6r, y6 + 0.5, "n", 5, 1.0, "tt", lvt=True)
-    strip_vias(cell, m6r, [0, 2], y6 + 0.6, y6 + 2.2)
-    rect(cell, "m2", x6 + w6, y6 + 0.6, m6r["sd"][2] + 0.16, y6 + 2.2)
+    m6r = mos(cell, x6r, y6 + 0.5, "n", 15, 1.0, "t", lvt=True)
+    strip_vias(cell, m6r, [0], y6 + 0.6, y6 + 2.2)
+    rect(cell, "m2", x6 + w6, y6 + 0.6, m6r["sd"][0] + 0.16, y6 + 2.2)
     gate_6r = gate_bar(cell, m6r, "t")
     xs = m6r["sd"][1]
     vias(cell, xs - 0.25, y6 + 3.4, xs + 0.25, y6 + 4.6, "m1", "m3")
 
     # tie the substrate between the NMOS rows
-    tap(cell, CX - 18.09, ytap_inner, CX + 9.5, ytap_inner + 0.41, "p")
+    tap(cell, CX - ring_n + 0.41, ytap_inner, CX + 9.5, ytap_inner + 0.41, "p")
     for layer in ("li", "m1"):
-        rect(cell, layer, CX - 18.46, ytap_inner + 0.04, CX - 17.5, ytap_inner + 0.37)
+        rect(cell, layer, CX - ring_n + 0.04, ytap_inner + 0.04, CX - ring_n + 1.0, ytap_inner + 0.37)
 
-    # place the loads xm3 (A) and xm4 (B) as ABBA
-    w34 = mos_width(1.0, 4)
-    x34 = snap(CX - w34 / 2)
-    m34 = mos(cell, x34, y34, "n", 10, 1.0, "tttt", lvt=True)
-    for i in (1, 3):
+    # place the loads xm3 (A) and xm4 (B) as ABBAABBA, one finger a letter
+    w34x = mos_width(1.0, 8)
+    x34 = snap(CX - w34x / 2)
+    m34 = mos(cell, x34, y34, "n", w34, 1.0, "t" * 8, lvt=True)
+    for i in (1, 3, 5, 7):
         x = m34["sd"][i]
         rect(cell, "m1", x - 0.13, ytap_inner + 0.2, x + 0.13, y34 + 0.1)
-    strip_vias(cell, m34, [0, 4], y34 + 5.5, y34 + 9.5)
-    strip_vias(cell, m34, [2], y34 + 0.5, y34 + 4.5)
+    band_a34 = (y34 + 4.0, y34 + 7.0)
+    band_b34 = (y34 + 0.5, y34 + 3.5)
+    strip_vias(cell, m34, [0, 4, 8], *band_a34)
+    strip_vias(cell, m34, [2, 6], *band_b34)
     gate34 = gate_bar(cell, m34, "t")
 
     # join the load gates to the replica gate
@@ -403,24 +423,23 @@ def draw_ota():
 
     # ------------------------------------------------------------------
     # draw one n-well from the input pair up to the vdd rail
-    rect(cell, "nwell", CX - 23.2, ring_p_bot - 0.3, CX + 23.2, height - 0.2)
-    tap(cell, CX - 22.8, height - 1.7, CX + 22.8, height - 0.3, "n")
+    rect(cell, "nwell", CX - edge_t - 1.355, ring_p_bot - 0.3, CX + edge_t + 1.355, height - 0.2)
+    tap(cell, CX - edge_t - 0.955, height - 1.7, CX + edge_t + 0.955, height - 0.3, "n")
     for side in (-1, 1):
-        xa, xb = sorted((CX + side * 22.4, CX + side * 22.81))
+        xa, xb = sorted((CX + side * (edge_t + 0.555), CX + side * (edge_t + 0.965)))
         tap(cell, xa, yp + 12.5, xb, height - 1.7, "n")
         rect(cell, "m1", xa + 0.04, height - 2.0, xb - 0.04, height - 1.0)
         rect(cell, "li", xa + 0.04, height - 2.0, xb - 0.04, height - 1.5)
         vias(cell, xa + 0.04, yp + 12.5, xb - 0.04, yt + 14.5, "m1", "m2")
 
-    # place the input pair as ABBA ABBA with a dummy finger at each end
-    wp = mos_width(1.0, 18)
+    # place the input pair as ABBAABBAABBA with a dummy finger at each end
     xp = snap(CX - wp / 2)
-    fingers = "t" + ota_unit_fingers("ABBAABBA", "t", "b") + "t"
+    fingers = "t" + ota_unit_fingers("ABBAABBAABBA", "t", "b") + "t"
     mp = mos(cell, xp, yp, "p", 15, 1.0, fingers, lvt=True)
-    ring(cell, CX - 14.0, ring_p_bot, CX + 14.0, ring_p_top, "n")
-    da = [2, 8, 10, 16]
-    db = [4, 6, 12, 14]
-    tail = [0] + list(range(1, 18, 2)) + [18]
+    ring(cell, CX - ring_p, ring_p_bot, CX + ring_p, ring_p_top, "n")
+    da = [2, 8, 10, 16, 18, 24]
+    db = [4, 6, 12, 14, 20, 22]
+    tail = [0] + list(range(1, 26, 2)) + [26]
     strip_vias(cell, mp, da, yp + 5.5, yp + 9.5)
     strip_vias(cell, mp, db, yp + 0.5, yp + 4.5)
     tailp = strap_multi(cell, mp, tail, yp + 10.5, yp + 14.5)
@@ -438,28 +457,26 @@ def draw_ota():
 
     # tie the ring to the vdd bars
     for side in (-1, 1):
-        xa = CX + side * 14.0
-        xb = CX + side * 13.59
+        xa = CX + side * ring_p
+        xb = CX + side * (ring_p - 0.41)
         vias(cell, min(xa, xb) + 0.04, yp + 12.5, max(xa, xb) - 0.04, yp + 14.5, "m1", "m2")
-        rect(cell, "m2", CX + side * 24.3, yp + 12.5, xb, yp + 14.5)
+        rect(cell, "m2", CX + side * strap[1], yp + 12.5, xb, yp + 14.5)
 
-    # place xmtail in two halves around xmref
-    wt = mos_width(2.0, 8)
-    wr = mos_width(2.0, 2)
+    # place xmtail in two halves of twelve fingers around xmref
     xr = snap(CX - wr / 2)
     xtl = snap(xr - 0.8 - wt)
     xtr = snap(xr + wr + 0.8)
-    tl = mos(cell, xtl, yt, "p", 15, 2.0, "b" * 8, lvt=True)
-    tr = mos(cell, xtr, yt, "p", 15, 2.0, "b" * 8, lvt=True)
+    tl = mos(cell, xtl, yt, "p", 15, 2.0, "b" * 12, lvt=True)
+    tr = mos(cell, xtr, yt, "p", 15, 2.0, "b" * 12, lvt=True)
     mr = mos(cell, xr, yt, "p", 7.5, 2.0, "bb", lvt=True)
-    odd = list(range(1, 8, 2))
-    even = list(range(0, 9, 2))
+    odd = list(range(1, 12, 2))
+    even = list(range(0, 13, 2))
     for dev in (tl, tr):
         strip_vias(cell, dev, odd, yt + 0.5, yt + 4.5)
         strip_vias(cell, dev, even, yt + 5.2, yt + 14.5)
     strip_vias(cell, mr, [0, 2], yt + 5.2, yt + 7.4)
-    rect(cell, "m2", tl["sd"][1] - 0.16, yt + 0.5, tr["sd"][7] + 0.16, yt + 4.5)
-    rect(cell, "m2", CX - 24.3, yt + 5.2, CX + 24.3, yt + 14.5)
+    rect(cell, "m2", tl["sd"][1] - 0.16, yt + 0.5, tr["sd"][11] + 0.16, yt + 4.5)
+    rect(cell, "m2", CX - strap[1], yt + 5.2, CX + strap[1], yt + 14.5)
     y1, y2 = tl["rows"]["b"]
     rect(cell, "m1", tl["heads"]["b"][0][0], y1, tr["heads"]["b"][-1][1], y2)
     xm = mr["sd"][1]
@@ -467,7 +484,7 @@ def draw_ota():
 
     # bring vdd down beside the tail row
     for side in (-1, 1):
-        xa, xb = sorted((CX + side * 22.3, CX + side * 24.3))
+        xa, xb = sorted((CX + side * strap[0], CX + side * strap[1]))
         rect(cell, "m2", xa, yp + 12.5, xb, height)
 
     # join the tail node of both rows
@@ -492,24 +509,24 @@ def draw_ota():
     gate7 = gate_bar(cell, m7, "b")
 
     # well ties beside the current sources, so that no p+ diffusion is 15 um from one
-    for xa in (CX - 7.9, x7 + w7 + 1.0 + mos_width(0.5, 2) + 0.6):
+    w7r = mos_width(0.5, 1)
+    x7r = snap(x7 + w7 + 1.0)
+    for xa in (x7 - 1.435, x7r + w7r + 0.6):
         tap(cell, xa, y7 + 0.3, xa + 0.41, height - 1.7, "n")
         rect(cell, "m1", xa + 0.04, height - 2.0, xa + 0.37, height - 1.0)
         rect(cell, "li", xa + 0.04, height - 2.0, xa + 0.37, height - 1.5)
 
     # take vctl up to its pin
-    xv = CX - 9.5
+    xv = snap(x7 - 3.035)
     rect(cell, "m1", xv - 0.4, gate7[1], gate7[0], gate7[3])
     vias(cell, xv - 0.4, gate7[1] - 0.5, xv + 0.4, gate7[3], "m1", "m3")
     rect(cell, "m3", xv - 0.3, gate7[1] - 0.5, xv + 0.3, height)
     ota_pin(cell, "vctl", xv - 0.3, height - 1.2, xv + 0.3, height, xv, height - 0.6)
 
     # place the replica xm7r beside them
-    x7r = snap(x7 + w7 + 1.0)
-    m7r = mos(cell, x7r, y7, "p", 5.0, 0.5, "bb", lvt=True)
-    for i in (0, 2):
-        x = m7r["sd"][i]
-        rect(cell, "m1", x - 0.13, y7 + 5.0, x + 0.13, height - 1.0)
+    m7r = mos(cell, x7r, y7, "p", 15, 0.5, "b", lvt=True)
+    x = m7r["sd"][0]
+    rect(cell, "m1", x - 0.13, y7 + 14.9, x + 0.13, height - 1.0)
     gate7r = gate_bar(cell, m7r, "b")
 
     # take the replica gate to the vbref pin
@@ -519,24 +536,24 @@ def draw_ota():
     rect(cell, "m3", xb - 0.3, gate7r[1] - 0.5, xb + 0.3, height)
     ota_pin(cell, "vbref", xb - 0.3, height - 1.2, xb + 0.3, height, xb, height - 0.6)
 
-    # join the replica drains as vrep and take it to its pin
-    xr = CX + 21.0
+    # join the replica drains as vrep and take it to its pin, clear of the out1b trunk
+    xrep = CX + 24.5
     xm = m7r["sd"][1]
     strip_vias(cell, m7r, [1], y7 + 0.5, y7 + 2.0)
-    rect(cell, "m2", xm - 0.16, y7 + 0.5, xr + 0.3, y7 + 2.0)
-    vias(cell, xr - 0.3, y7 + 0.5, xr + 0.3, y7 + 2.0, "m2", "m3")
-    rect(cell, "m3", xr - 0.3, yt + 9.5, xr + 0.3, height)
-    vias(cell, xr - 0.35, yt + 9.5, xr + 0.35, yt + 10.5, "m3", "m4")
-    rect(cell, "m4", xr - 0.35, y6 + 10.5, xr + 0.35, yt + 10.5)
+    rect(cell, "m2", xm - 0.16, y7 + 0.5, xrep + 0.3, y7 + 2.0)
+    vias(cell, xrep - 0.3, y7 + 0.5, xrep + 0.3, y7 + 2.0, "m2", "m3")
+    rect(cell, "m3", xrep - 0.3, yt + 9.5, xrep + 0.3, height)
+    vias(cell, xrep - 0.35, yt + 9.5, xrep + 0.35, yt + 10.5, "m3", "m4")
+    rect(cell, "m4", xrep - 0.35, y6 + 10.5, xrep + 0.35, yt + 10.5)
     rect(cell, "m3", xs - 0.3, y6 + 3.4, xs + 0.3, y6 + 11.5)
     vias(cell, xs - 0.35, y6 + 10.5, xs + 0.35, y6 + 11.5, "m3", "m4")
-    rect(cell, "m4", xs - 0.35, y6 + 10.5, xr + 0.35, y6 + 11.5)
-    ota_pin(cell, "vrep", xr - 0.3, height - 1.2, xr + 0.3, height, xr, height - 0.6)
+    rect(cell, "m4", xs - 0.35, y6 + 10.5, xrep + 0.35, y6 + 11.5)
+    ota_pin(cell, "vrep", xrep - 0.3, height - 1.2, xrep + 0.3, height, xrep, height - 0.6)
 
     # ------------------------------------------------------------------
     # carry the outputs on metal 4 trunks to the top pins
     for side, band6, band7, name in ((-1, outp6, outp7, "outp"), (1, outn6, outn7, "outn")):
-        xt1, xt2 = sorted((CX + side * 27.0, CX + side * 29.0))
+        xt1, xt2 = sorted((CX + side * trunk[0], CX + side * trunk[1]))
         for band in (band6, band7):
             if side < 0:
                 bx1, bx2 = band[0], band[0] + 1.6
@@ -552,12 +569,12 @@ def draw_ota():
     # ------------------------------------------------------------------
     # collect the first-stage outputs on metal 2 trunks
     for side, name in ((-1, "out1a"), (1, "out1b")):
-        xc = CX + side * 16.5
+        xc = CX + side * x_first
         xt1, xt2 = xc - 0.5, xc + 0.5
         if side < 0:
             band_y = (yp + 5.5, yp + 9.5)
-            rect(cell, "m2", xt1, band_y[0], mp["sd"][16] + 0.16, band_y[1])
-            rect(cell, "m2", xt1, y34 + 5.5, m34["sd"][4] + 0.16, y34 + 9.5)
+            rect(cell, "m2", xt1, band_y[0], mp["sd"][24] + 0.16, band_y[1])
+            rect(cell, "m2", xt1, band_a34[0], m34["sd"][8] + 0.16, band_a34[1])
             rect(cell, "m1", xt1, gate_a6[1], gate_a6[0], gate_a6[3])
             ylow = gate_a6[1]
             vias(cell, xt1, ylow - 0.3, xt2, gate_a6[3], "m1", "m3")
@@ -565,7 +582,7 @@ def draw_ota():
         else:
             band_y = (yp + 0.5, yp + 4.5)
             rect(cell, "m2", mp["sd"][4] - 0.16, band_y[0], xt2, band_y[1])
-            rect(cell, "m2", m34["sd"][2] - 0.16, y34 + 0.5, xt2, y34 + 4.5)
+            rect(cell, "m2", m34["sd"][2] - 0.16, band_b34[0], xt2, band_b34[1])
             rect(cell, "m1", gate_b6[2], gate_b6[1], xt2, gate_b6[3])
             ylow = gate_b6[1] - 0.3
             vias(cell, xt1, ylow, xt2, gate_b6[3], "m1", "m3")
@@ -589,7 +606,7 @@ def draw_ota():
         else:
             gy1, gy2 = gate[1] - 0.4, gate[3]
         vias(cell, xg - 0.4, gy1, xg + 0.4, gy2, "m1", "m3")
-        xj = CX + side * 15.0
+        xj = CX + side * x_in
         ym = (gy1 + gy2) / 2
         wire(cell, "m3", [(xg, ym), (xj, ym)], 0.6)
         wire(cell, "m3", [(xj, span[0]), (xj, span[1])], 0.6)
@@ -599,18 +616,20 @@ def draw_ota():
                 xe - side * 0.3, yin)
 
     # ------------------------------------------------------------------
-    # draw the passives of both sides
+    # draw the passives of both sides and the vcm1 line between their sense resistors
     for side in (-1, 1):
-        ota_passives(cell, side, yp, yin, yvcm, height, CX + side * 16.5)
-
-    # run the vcm1 line across the block
-    rect(cell, "m1", 14.5, yvcm, OTA_WIDTH - 14.5, yvcm + 0.6)
+        reach = ota_passives(cell, side, yp, yin, yvcm, height, x_first, trunk)
+    rect(cell, "m1", CX - reach, yvcm, CX + reach, yvcm + 0.6)
 
     return cell
 
 
-def ota_passives(cell, side, yp, yin, yvcm, height, xtrunk):
-    """Miller cap, nulling resistor, sense resistor and bypass cap of one side."""
+def ota_passives(cell, side, yp, yin, yvcm, height, first, trunk):
+    """Miller cap, nulling resistor, sense resistor and bypass cap of one side.
+
+    first (the first-stage trunk's centre) and trunk (the output trunk's edges) are
+    distances from the axis. Returns the vcm1 line's half length.
+    """
     def x_(x):
         return x if side < 0 else ota_mirror(x)
 
@@ -618,35 +637,44 @@ def ota_passives(cell, side, yp, yin, yvcm, height, xtrunk):
         a, b = sorted((x_(x1), x_(x2)))
         return a, y1, b, y2
 
+    xtrunk = CX + side * first
+
     # place the Miller capacitor with its bottom plate under the output trunk
-    wc = 27.24
-    xc1 = CX - 31.0 - wc
+    wc = 37.3
+    cap_in = snap(trunk[1] + 0.555)
+    xc1 = snap(CX - cap_in - wc)
     yc1 = height - 2.5 - wc
+    ext = snap(cap_in - 0.14 - trunk[0])
     if side < 0:
-        cap = mim(cell, xc1, yc1, wc, wc, (0, 0, 3.0, 0))
+        mim(cell, xc1, yc1, wc, wc, (0, 0, ext, 0))
     else:
-        cap = mim(cell, ota_mirror(xc1 + wc), yc1, wc, wc, (3.0, 0, 0, 0))
-    vias(cell, *box(CX - 29.0, yc1 + 1.0, CX - 28.0, yc1 + wc - 1.0), "m3", "m4")
+        mim(cell, ota_mirror(xc1 + wc), yc1, wc, wc, (ext, 0, 0, 0))
+    vias(cell, *box(CX - trunk[1], yc1 + 1.0, CX - trunk[1] + 1.0, yc1 + wc - 1.0), "m3", "m4")
 
     # place the nulling resistor between the first-stage output and the top plate
     wz = 1.41
-    xz = CX - 36.0
+    xz = snap(CX - cap_in - 3.0 - wz)
     yz = yp + 3.0
     if side < 0:
-        rz = res_hpo(cell, xz, yz, wz, 1, 1.76)
+        rz = res_hpo(cell, xz, yz, wz, 1, 0.88)
     else:
-        rz = res_hpo(cell, ota_mirror(xz + wz), yz, wz, 1, 1.76)
+        rz = res_hpo(cell, ota_mirror(xz + wz), yz, wz, 1, 0.88)
     a, b = rz["a"], rz["b"]
     vias(cell, a[0], a[1] + 0.2, a[2], a[3] - 0.2, "m1", "m2")
     rect(cell, "m2", min(a[0], xtrunk - 0.5), a[1] + 0.2, max(a[2], xtrunk + 0.5), a[3] - 0.2)
     vias(cell, b[0], b[1] + 0.2, b[2], b[3] - 0.2, "m1", "m4")
     rect(cell, "m4", b[0], b[1] + 0.2, b[2], yc1 + 1.0)
 
-    # place the sense resistor as ten segments, both ends at the top
+    # place the bypass capacitor clear of the output trunk, the sense resistor beyond it
+    wb = 11.03
+    xb1 = snap(CX - trunk[1] - 2.7 - wb)
+    yb1 = 14.0
     yr = 4.0
     segs, ls = 10, 21.5
-    xr = 6.0
     span = 9 * 1.0 + 0.35
+    xr = snap(xb1 - 2.65 - span)
+
+    # place the sense resistor as ten segments, both ends at the top
     if side < 0:
         r = res_hpo(cell, xr, yr, 0.35, segs, ls, first="top")
         outer, inner = r["a"], r["b"]
@@ -659,21 +687,19 @@ def ota_passives(cell, side, yp, yin, yvcm, height, xtrunk):
     rect(cell, "m1", inner[0], inner[1], inner[2], yvcm + 0.6)
 
     # place the bypass capacitor
-    wb = 11.03
-    xb1 = 18.0
-    yb1 = 14.0
     if side < 0:
         bypass = mim(cell, xb1, yb1, wb, wb, (0, 0, 0, 3.0))
     else:
         bypass = mim(cell, ota_mirror(xb1 + wb), yb1, wb, wb, (0, 0, 0, 3.0))
     # branch the first-stage output to the resistor and the bypass cap
-    rect(cell, "m3", *box(xr - 0.03, ybr - 0.4, CX - 16.0, ybr + 0.4))
-    vias(cell, *box(CX - 17.0, ybr - 0.4, CX - 16.0, ybr + 0.4), "m2", "m3")
+    rect(cell, "m3", *box(xr - 0.03, ybr - 0.4, CX - first + 0.5, ybr + 0.4))
+    vias(cell, *box(CX - first - 0.5, ybr - 0.4, CX - first + 0.5, ybr + 0.4), "m2", "m3")
     # take the top plate down to the vcm1 line
     t = bypass["top"]
     xm = (t[0] + t[2]) / 2
     rect(cell, "m4", xm - 0.5, t[3] - 0.5, xm + 0.5, yvcm + 0.6)
     vias(cell, xm - 0.5, yvcm, xm + 0.5, yvcm + 0.6, "m1", "m4")
+    return snap(CX - xr - 8.5)
 
 
 # ---------------------------------------------------------------------------

@@ -19,22 +19,22 @@ xpcmfbc icmfb ibias cmfb_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=
 * of idac over gm1, is then a fixed fraction of dV and holds over temperature.
 * At L = 1 um the replica's threshold mismatch moved idac by 21% (sigma), so it
 * keeps the pair's current per square at L = 4 um.
-xgmtail gm_tail iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 2/15 of the OTA tail on its gate, 21 uA
-xgma gm_a reference gm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ the pair's current per square, bulk at vdd as in the pair
-xgmb gm_b gm_step gm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ same as xgma, gate dV higher
+xgmtail gm_tail iota vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 2/15 of the OTA tail on its gate, 32 uA
+xgma gm_a reference gm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ the pair's current per square, bulk at vdd as in the pair
+xgmb gm_b gm_step gm_tail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ same as xgma, gate dV higher
 
 * subtract the two replica currents
-xnsubref gm_b gm_b vss vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 9 uA, large because its error counts 5 times in idac
-xnsub gm_a gm_b vss vss sky130_fd_pr__nfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ same as xnsubref
-xndiff gm_a gm_a vss vss sky130_fd_pr__nfet_01v8 w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 2/9 of xnsubref, so both replica drains sit alike
+xnsubref gm_b gm_b vss vss sky130_fd_pr__nfet_01v8 w=96 l=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 13.5 uA, large because its error counts 5 times in idac
+xnsub gm_a gm_b vss vss sky130_fd_pr__nfet_01v8 w=96 l=16 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ same as xnsubref
+xndiff gm_a gm_a vss vss sky130_fd_pr__nfet_01v8 w=21 l=16 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ 2/9 of xnsubref, so both replica drains sit alike
 
 * turn the difference around into idac
-xndac dac_cas gm_a vss vss sky130_fd_pr__nfet_01v8 w=14 l=16 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as xndiff
+xndac dac_cas gm_a vss vss sky130_fd_pr__nfet_01v8 w=21 l=16 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ same as xndiff
 xndacc dac_gate ncascode dac_cas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps vdd off the mirror
-xpdiode diode_mid dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1 uA per square, so ibias suits its cascode
-xpdiodec dac_gate ibias diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode at the reference's density
-xpdac dac_mid dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as xpdiode
-xpdacc idac ibias dac_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as xpdiodec
+xpdiode diode_mid dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1 uA per square, so ibias suits its cascode
+xpdiodec dac_gate ibias diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode at the reference's density
+xpdac dac_mid dac_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as xpdiode
+xpdacc idac ibias dac_mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as xpdiodec
 
 * feed the NMOS reference
 * The 44 kOhm drop biases the NMOS cascodes in the same way.

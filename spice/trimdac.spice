@@ -1,7 +1,7 @@
 * trimdac
 .subckt trimdac outa outb t0 t1 t2 t3 t4 t5 idac vdd vss
 
-* define the 0.125 uA unit
+* define the 0.18 uA unit
 * Every bit and the reference repeat this one unit, because a width-scaled
 * sink of W = 0.5 runs 25% low against a wide one (narrow-width shift).
 * The LVT cascode shares the sink gate, so the threshold difference holds the
@@ -40,7 +40,7 @@ xinvn tb t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 xinvp tb t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS width
 xbufn ta tb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static logic
 xbufp ta tb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the NMOS width
-xswa outa ta d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, at most 31 mV across it at 4 uA
+xswa outa ta d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, at most 46 mV across it at 6 uA
 xswb outb tb d vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the outa switch
 .ends trimdac_steer
 

@@ -138,3 +138,12 @@ The first loop-gain run of the replica loop crossed over at 97 to 875 MHz, with 
 ## LVT mirror in the replica amplifier
 LVT PMOS of 1/2 um in the amplifier's mirror, at the replica's current density, were tried to bring the mirror's diode to the level of vbref. The remaining gap moved from -0.9 to -3.0 mV to -1.2 to -3.3 mV on the schematic (cm_split at the corners and crossings), so the mirror stays 2/1 um standard-threshold PMOS.
 
+
+## Longer first-stage loads
+To lower the first-stage loads' share of the noise, the loads and the second-stage NMOS that mirrors them were taken to L = 2 um at the same current (attempt 2 in doc/noise.md). The loads' VGS rose by about 0.1 V, which lifted the first-stage outputs into the input pair's headroom (-31.7 mV against the 50 mV margin at ff_hot), and the longer second-stage NMOS lowered the output pole (phase margin 54.6 degrees at ff_cold). The loads stay at L = 1 um, and the noise was lowered through gm1 and Cc instead.
+
+## Second-stage PMOS at L = 1 um
+Two attempts lowered the second-stage PMOS's gm to cut its share of the noise (doc/noise.md). W/L = 60/1 left a VDSAT of 0.43 V at tt, above the 0.32 V of VSD left at a 1.3 V output on a 1.62 V supply. W/L = 120/1 kept a VDSAT of 0.33 V, but the whole-filter sign-off on the redrawn core then held the output common mode 11.0 mV above vcm at ff_hot (limit 10 mV), and at ss_cold the phase-1 common-mode loop's phase rose to 167 degrees at 10 kHz, so the stability bench gave no margin there. The PMOS went back to W/L = 120/0.5, which gave 229.6 uV against 230.5 uV.
+
+## Replica gap on the extracted core
+On the extracted core the replica gap (vctl - vbref) differs from the schematic's: +6.7 mV against -0.9 mV at ff_hot with attempt 5's core, and -6.6 mV at the cold corners against -0.9 to -3.0 mV on the first core with the replica amplifier (doc/common_mode.md). The drawn second stage is eight fingers of 15 um and its replica two fingers of 5 um, and the kit's models are binned by finger width, so the 1/12 ratio does not hold on the extracted netlist. With each device of the kept design's schematic split into its drawn fingers, the gap moves by +2.7 mV at ff_hot and -5.2 mV at ss_cold (cm_rst, scratch runs), and with the replica as one 15 um finger of each type it falls to 0.03 mV at ff_hot and 0.003 mV at ss_cold. The replica is now drawn that way, at 1/8 of the second stage (xm6r and xm7r of 15 um), which costs 20 uA.
