@@ -236,8 +236,42 @@ row names another run.
        corners and two crossings before and after the change
        (doc/common_mode.md). On the extracted core the clocked part is +1.3
        to +3.2 mV and the held common mode -4.7 to +3.0 mV. The row holds
-       within 10 mV at every crossing, but three crossings miss the 5 mV
-       design target (-8.0 mV worst, fs_cold), and dummy switches have not
-       been tried yet.
+       within 10 mV at every crossing, but three crossings missed the 5 mV
+       design target (-8.0 mV worst, fs_cold). The remaining gap came from
+       the replica's narrower fingers, which the kit's models bin apart from
+       the second stage's. Drawn as one finger of the second stage's width
+       (commit 2deea64) the replica leaves a gap within 0.3 mV, and the row
+       reads +2.6 to +3.6 mV at the corners and +1.3 to +3.6 mV at the
+       crossings. Dummy switches for the clocked part have not been tried.
      - cm_rst and cm_split benches (doc/common_mode.md), row cm_error at
        every corner and in ``make crossings``
+   * - Q4
+     - With Cc = 1.48 pF and beta = 0.70 the plan's 2kT gamma n / (beta Cc)
+       gives 152 to 222 uV, so most of the 271 uV of the OTA lay outside the
+       levers the plan named, and the settling margin allows only about 20%
+       less loop bandwidth.
+     - medium
+     - The noise bench writes every generator's integrated noise and
+       measure/noise.py prints each block's share in every sign-off run. On
+       the first drawn core the first-stage loads gave 37% of the OTA's
+       variance, the second stage (NMOS, PMOS, nulling resistors) 38% and the
+       pair 19%. The second stage's share is of the order of kT gamma / Cout
+       and not reachable within 3.0 mW. Six attempts are recorded in
+       doc/noise.md. The kept one (gm1 1.5 times, Cc 1.9 times, half the
+       nulling resistor) lowers the estimate from 277.9 to 229.6 uV at tt,
+       for 0.21 mW more (2.54 mW). A seeded-noise transient reads about two thirds
+       of the estimate for the same devices.
+     - noise bench breakdown figures (noise_*_uv) in every sign-off run,
+       doc/noise.md and the datasheet's Noise section, ``make noise-check``,
+       and the pending row noise
+   * - Q5
+     - Doubling the input pair's gm with the trim replica unchanged halves the
+       trim step and the span at the filter input (16.3 mV), and no row
+       notices because the mismatch samples still trim.
+     - medium
+     - The replica pair, its tail and the subtracting mirrors in the bias
+       block were scaled by 1.5 with the input pair, so idac grows from 1.97
+       to 2.95 uA and the step holds. A row of the project's own holds the
+       span from code 0 to code 63 at the filter input at 30 mV or more.
+     - trimdac bench row trim_span at every corner (31.6 to 33.5 mV), and
+       ``make trim-range`` on the extracted core (32.6 mV)

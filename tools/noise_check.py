@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.noise import FLICKER, breakdown, contributions, referred_uv  # noqa: E402
 from measure.waveform import CLOCK_PERIOD, FILTER_POLE, MeasureError, held_record  # noqa: E402
+from trim.deck import printed_values as deck_values  # noqa: E402
 
 CONFIG = "signoff/ullsift.toml"
 CORNER = "tt"
@@ -179,19 +180,7 @@ def densities(text):
 
 
 def printed_values(text, names):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(.*?)\s*$", text, re.MULTILINE | re.IGNORECASE)
-        if len(found) != 1:
-            raise CheckError(f"{len(found)} lines of {name} in the ngspice output")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise CheckError(f"unparsable {name} = {found[0]!r}") from None
-        if not math.isfinite(value):
-            raise CheckError(f"{name} = {found[0]}")
-        values[name] = value
-    return values
+    return deck_values(text, names, error=CheckError)
 
 
 def source_sigma(density, step=STEP):

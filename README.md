@@ -24,56 +24,57 @@ Each side samples its input on C1 in phase 1 and moves the charge onto its own s
 
 The DC gain is C1/C3 = 1 and the pole is p = C2/(C2 + C3) = 11/15, which puts -3.03 dB at 500 kHz. The unit capacitor is a 0.25 pF cap_mim_m3_1, with C1 = C3 = 4 units and C2 = 11 units on each side. The summing nodes and every reference plate sit at vcmi (about 0.45 V), where an NMOS transmission gate conducts at every corner, and the switches that pass signal levels (S1b, S7b and the CMFB's output and vcm switches) have bootstrapped gates.
 
-The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS input pair runs at 160 uA with its bulk at vdd, its LVT NMOS first-stage loads are diode-connected for common mode through a resistive sense, and its LVT NMOS second stage runs at about 450 uA a side. The bulk at vdd lifts the tail by body effect most at fast and hot, where the pair's VSG is smallest, so the pair stays saturated at every corner. A switched-capacitor CMFB drives the second-stage PMOS sources against a 1/12 replica of the second stage, whose drain a small amplifier holds at vcm, so the outputs' common mode stays within a few millivolts of vcm at every corner. While rst is high the summing nodes are tied to vcmi and a resistive sense with a small amplifier holds the output common mode at vcm, so the OTA compares its own offset open loop for the trim search. The trim DAC's reference current comes from a replica of the input pair whose gates sit 16.5 mV apart, so the trim step at the OTA input is a fixed fraction of that voltage and holds over temperature.
+The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS input pair runs at 240 uA with its bulk at vdd, its LVT NMOS first-stage loads are diode-connected for common mode through a resistive sense, and its LVT NMOS second stage runs at about 480 uA a side. The pair's gm and the 2.8 pF Miller capacitors are sized for noise (doc/noise.md). The bulk at vdd lifts the tail by body effect most at fast and hot, where the pair's VSG is smallest, so the pair stays saturated at every corner. A switched-capacitor CMFB drives the second-stage PMOS sources against a 1/8 replica of the second stage, drawn with the second stage's own finger width, whose drain a small amplifier holds at vcm, so the outputs' common mode stays within a few millivolts of vcm at every corner. While rst is high the summing nodes are tied to vcmi and a resistive sense with a small amplifier holds the output common mode at vcm, so the OTA compares its own offset open loop for the trim search. The trim DAC's reference current comes from a replica of the input pair whose gates sit 16.5 mV apart, so the trim step at the OTA input is a fixed fraction of that voltage and holds over temperature.
 
 ## Results
 
-The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit c01522e, in a fresh clone with an empty HOME on four cores (`taskset -c 4-7`, with `make crossings` on two others), which took 41.7 minutes and ended SIGNOFF PASS for both configurations. The Sign-off time section below gives the run times on 8 and on two cores. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
+The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit 2deea64, in a fresh clone with an empty HOME on two cores (`taskset -c 0,1`, with other simulations on the other six), which ended SIGNOFF PASS for both configurations. The Sign-off time section below gives the run times on 8 and on two cores. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
 
 | Figure | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.028 | -3.027 | -3.028 | -3.028 | -3.025 |
-| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.020 | -0.025 | -0.018 | -0.017 | -0.038 |
-| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0017 | 0.0042 | 0.0033 | 0.0105 | 0.0033 |
-| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 74.8 | 75.7 | 74.6 | 74.5 | 74.0 |
-| Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 71.3 | 74.4 | 81.7 | 68.5 | 66.1 |
-| Differential loop phase margin (deg) | at least 60 | schematic parts | 72.1 | 74.2 | 82.5 | 68.8 | 66.7 |
-| Common-mode loop phase margin (deg) | at least 45 | schematic parts | 109.6 | 113.4 | 116.2 | 106.5 | 105.4 |
-| Replica loop phase margin (deg) | at least 60 | schematic parts | 75.0 | 76.7 | 80.2 | 73.8 | 74.1 |
-| Start-up to within 20 mV (us) | at most 5 | extracted core, gate-level logic | 0.12 | 0.32 | 2.62 | 0.62 | 0.22 |
-| Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted core, gate-level logic | -0.28 | +2.80 | -3.17 | -3.53 | +1.75 |
-| Strobe fall ahead of ph2 (ns) | at least 1 | gate-level logic, schematic clock generator | 3.58 | 4.81 | 4.39 | 3.03 | 3.56 |
-| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0004 | 0.0001 | -0.0002 | 0.0002 | 0.0000 |
+| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.028 | -3.027 | -3.028 | -3.029 | -3.026 |
+| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.019 | -0.024 | -0.018 | -0.016 | -0.036 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0008 | 0.0182 | 0.0225 | 0.0372 | 0.0025 |
+| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 73.6 | 73.8 | 73.6 | 73.7 | 72.9 |
+| Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 78.3 | 79.4 | 90.3 | 77.0 | 72.5 |
+| Differential loop phase margin (deg) | at least 60 | schematic parts | 78.5 | 79.6 | 90.8 | 76.7 | 73.2 |
+| Common-mode loop phase margin (deg) | at least 45 | schematic parts | 103.8 | 108.4 | 111.3 | 99.8 | 98.6 |
+| Replica loop phase margin (deg) | at least 60 | schematic parts | 78.2 | 79.7 | 81.5 | 77.1 | 77.3 |
+| Start-up to within 20 mV (us) | at most 5 | extracted core, gate-level logic | 0.22 | 0.42 | 2.12 | 0.62 | 0.12 |
+| Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted core, gate-level logic | +3.07 | +2.56 | +3.40 | +3.63 | +2.74 |
+| Strobe fall ahead of ph2 (ns) | at least 1 | gate-level logic, schematic clock generator | 3.62 | 4.81 | 4.39 | 2.91 | 3.58 |
+| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0004 | 0.0002 | -0.0001 | 0.0007 | 0.0002 |
 | Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 358 | 230 | 83 | 478 | 173 |
 | Trim correction drift over temperature (%) | at most 10 | schematic parts | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
+| Trim span at the filter input (mV) | at least 30 | schematic parts | 32.4 | 33.5 | 33.1 | 31.6 | 32.3 |
 
 | Figure | Limit | Netlist | Result | Where |
 |---|---|---|---|---|
-| Offset after trim | at most 0.5 mV | extracted core | 0.242 mV | tt, worst of 30 samples |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.401 mV | tt, worst of 30 samples |
-| Supply rejection, mismatch | at least 46 dB | extracted core | 53.1 dB | tt, worst of 5 samples |
-| Power | at most 3 mW | extracted core | 2.33 mW | tt |
-| DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted core | -0.019 dB | ss_cold |
-| Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.135 LSB | tt, worst of 30 samples |
-| Input-referred noise (stretch) | at most 150 uV | schematic parts | 278 uV, unmet | tt, estimate |
-| SFDR on the model (stretch) | at least 70 dB | model | 96.3 dB | tt |
+| Offset after trim | at most 0.5 mV | extracted core | 0.226 mV | tt, worst of 30 samples |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.351 mV | tt, worst of 30 samples |
+| Supply rejection, mismatch | at least 46 dB | extracted core | 55.4 dB | tt, worst of 5 samples |
+| Power | at most 3 mW | extracted core | 2.54 mW | tt |
+| DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted core | -0.018 dB | ss_cold |
+| Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.109 LSB | tt, worst of 30 samples |
+| Input-referred noise (stretch) | at most 150 uV | schematic parts | 229.6 uV, unmet | tt, estimate |
+| SFDR on the model (stretch) | at least 70 dB | model | 96.7 dB | tt |
 | Control logic bench failures, unknown outputs after reset | 0 | RTL and model | 0, 0 | Icarus |
 | Flow violations, slack at slow and fast with 5% derate | 0, at least 0 ns | routed logic | 0, 0.416 ns, 0.304 ns | OpenSTA |
 
-"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.6 mV of vcm at every corner, because the CMFB's replica drain is held at vcm (doc/common_mode.md). Start-up at ss_cold takes 2.62 us, a little over the 2.5 us design target. The worst mismatch sample rejects the supply ripple by 53.1 dB, above the 46 dB limit but below the 56 dB design target.
+"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.7 mV of vcm at every corner, because the CMFB's replica drain is held at vcm and the replica is drawn with the second stage's finger width, so that what is left is the CMFB's own clocked part, +2.5 to +4.9 mV (doc/common_mode.md). The worst settling update, 0.0372% at ff_cold, ends at -59 mV, so 22 uV reads as that share. The worst mismatch sample rejects the supply ripple by 55.4 dB, above the 46 dB limit but below the 56 dB design target. The noise estimate is out of reach of the stretch limit within the 3 mW power limit (doc/noise.md).
 
-The block benches and the headroom, settling and startup benches were run at seven crossings of process, supply, temperature and passives by `make crossings` on commit c01522e, with the extracted core, and every row held (doc/crossings.md). The output common mode stays within 10 mV of vcm there, -8.0 mV at worst (fs_cold), but three crossings miss its 5 mV design target (doc/common_mode.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on commit fd39fd7). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
+The block benches and the headroom, settling and startup benches were run at seven crossings of process, supply, temperature and passives by `make crossings` on the circuit of commit 2deea64, with the extracted core, and every row held (doc/crossings.md). The output common mode stays 1.3 to 3.6 mV above vcm there, within its 5 mV design target (doc/common_mode.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on the circuit of commit 2deea64). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
 
 ## Layout
 
-The core (OTA, CMFB with its four bootstrapped switches, and trim DAC) is drawn by layout/core.py with klayout.db on sky130A's layers. `make layout` writes build/layout/core.gds, which is not committed. The trim DAC sits at the bottom, the OTA in the middle and the CMFB on top, each mirror-symmetric about the core's vertical axis, with vdd and vss straps on met3 down both sides. The core measures 153.4 by 232.2 um (35,626 um², core.area_um2).
+The core (OTA, CMFB with its four bootstrapped switches, and trim DAC) is drawn by layout/core.py with klayout.db on sky130A's layers. `make layout` writes build/layout/core.gds, which is not committed. The trim DAC sits at the bottom, the OTA in the middle and the CMFB on top, each mirror-symmetric about the core's vertical axis, with vdd and vss straps on met3 down both sides. The core measures 153.4 by 229.7 um (35,242 um², core.area_um2).
 
 ![Core layout](doc/core_layout.png)
 
 The picture is made by `make layout-png` (tools/layout_png.py), with the implant and marker layers hidden.
 
-- The input pair is one PMOS row of 16 fingers of 15 um in two-finger units, ABBA ABBA, with the tail as the shared source, a tail-tied dummy finger at each end and an n-tap guard ring around it. Each input wire runs a full-height vertical beside the ring, in mirror image, so that both summing nodes couple alike to the supply.
-- The first-stage loads are ABBA, and the second-stage NMOS and PMOS are ABBA ABBA, each with its replica device beside it.
+- The input pair is one PMOS row of 24 fingers of 15 um in two-finger units, ABBAABBAABBA, with the tail as the shared source, a tail-tied dummy finger at each end and an n-tap guard ring around it. Each input wire runs a full-height vertical beside the ring, in mirror image, so that both summing nodes couple alike to the supply.
+- The first-stage loads are ABBA ABBA in fingers of 7.5 um, and the second-stage NMOS and PMOS are ABBA ABBA in fingers of 15 um, each with its replica beside it as one finger of the same width, because the kit's models are binned by finger width.
 - The Miller capacitors and nulling resistors, the common-mode sense resistors and their bypass capacitors are placed mirror-symmetric about the axis.
 - The trim DAC's 79 units are strips in one row under shared gates. Each bit's units and the reference's are placed mirror-symmetric about the centre strip, so every centroid lies on the axis, with two dummy strips at each end, a p-tap guard ring and a tie row across the middle.
 - The CMFB's clocks enter at its top edge and stay in its upper part, and none of its signal or clock wires runs over the OTA.
@@ -83,10 +84,10 @@ signoff/core.toml signs the core off (SIGNOFF PASS in the run above): KLayout's 
 
 | Figure (worst over the five corners) | Schematic core | Extracted core |
 |---|---|---|
-| Gain at 500 kHz relative to DC (dB) | -3.028 | -3.028 |
-| Settling error 40 ns into phase 2 (%) | 0.0034 | 0.0498 |
-| Supply rejection at 250 kHz (dB) | 83.6 | 74.8 |
-| Differential loop phase margin, core alone (deg) | 66.4 | 66.1 |
+| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.028 | -3.027 | -3.028 | -3.029 | -3.026 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0008 | 0.0182 | 0.0225 | 0.0372 | 0.0025 |
+| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 73.6 | 73.8 | 73.6 | 73.7 | 72.9 |
+| Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 78.3 | 79.4 | 90.3 | 77.0 | 72.5 |
 
 The schematic column comes from the same benches run with the core's schematic, on a copy of commit fd39fd7 whose configurations drop the core's layout key (scratch runs of `signoff sim` at each corner, and of signoff/core.toml). The settling figure rises on the extracted core in one update only, whose final value lies 40 mV from zero, so that its absolute error of 20 uV counts 0.050%. The supply rejection falls because the layout couples the supply a little more strongly to one summing node and one first-stage node than to their partners (doc/failures.md). The headroom bench keeps the schematic leaves ota, cmfb and trimdac because its VDS and VDSAT probes name schematic devices. The rest of the filter (clock generator, bias, switches, capacitor arrays) is not drawn yet.
 
@@ -144,7 +145,7 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | trim/ | the production trim procedure, also run as the trim bench |
 | signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
 | tests/ | pytest tests of the measurements, the trim procedure and the model, and in tests/cases/ their inputs and the planted patches |
-| tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim` and `make layout-png`, the generator of the kit's blackboxes, and the datasheet's curves and table |
+| tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim`, `make noise-check` and `make layout-png`, the generator of the kit's blackboxes, and the datasheet's curves and table |
 | doc/ | design review table, design failures, the long runs' records and the layout picture |
 
 ## Running it
@@ -165,34 +166,36 @@ Four longer runs are kept out of CI and their results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | the block benches and the headroom, settling and startup benches at seven crossings of process, supply, temperature and passives (about 25 minutes on commit c01522e) | doc/crossings.md, generated |
+| `make crossings` | the block benches and the headroom, settling and startup benches at seven crossings of process, supply, temperature and passives (about 35 minutes on the circuit of commit 2deea64, beside other runs) | doc/crossings.md, generated |
 | `make trim-range` | the trim procedure on two copies with a planted offset at the OTA input that needs codes near 4 and 59 | doc/trim_range.md |
 | `make model-spectra` | the model bench at each corner, then a 4096-sample spectrum of the model at 1.6 Vpp with its largest spurs | doc/model_spectra.md, generated |
 | `make model-trim` | the model bench on 30 mismatch samples at tt, then the trim procedure on the model for 1000 offsets drawn from their spread | doc/model_trim.md, generated |
+| `make noise-check` | one transient of the whole filter at tt with seeded white noise sources, sized from .noise, beside the OTA devices that give 90% of its noise (about 25 minutes on one core) | doc/noise.md |
 
 ## Sign-off time
 
-The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-minutes, 25 minutes on 8 cores and 75 minutes on two cores (`taskset -c 0,1`, since signoff sizes its pool from the CPU affinity). CI prints the minutes of each bench of each configuration (tools/run_minutes.py) and its own wall and CPU time. The table gives the minutes of the two-core run on commit 57b46a2, each the sum of the bench's single-threaded runs.
+The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-minutes, 25 minutes on 8 cores and 75 minutes on two cores (`taskset -c 0,1`, since signoff sizes its pool from the CPU affinity). CI prints the minutes of each bench of each configuration (tools/run_minutes.py) and its own wall and CPU time. The table gives the minutes of the two-core runs on commits 57b46a2 and 2deea64, each the sum of the bench's single-threaded runs.
 
-| Bench | Runs | Minutes |
+| Bench | Runs | Minutes on 57b46a2 | Minutes on 2deea64 |
+|---|---|---|---|
+| trim | 30 | 38.8 | 43.0 |
+| psrr | 10 | 20.6 | 20.2 |
+| model | 5 | 18.7 | 20.9 |
+| startup | 5 | 16.7 | 18.2 |
+| settling | 5 | 15.6 | 16.4 |
+| response | 5 | 11.1 | 11.9 |
+| response_cm | 2 | 3.9 | 4.5 |
+| stability, trimdac, bias, clockgen, power, headroom, switches, noise, logic, flow | 64 | 8.9 | 10.2 |
+| faults c3_unit_missing, pair_bulk_on_tail, strobe_ungated | 7 | 2.5 | 2.9 |
+| core: stability | 5 | 1.3 | 1.7 |
+
+| Run of `.ci/run` in a clean clone | Wall time | CPU time |
 |---|---|---|
-| trim | 30 | 38.8 |
-| psrr | 10 | 20.6 |
-| model | 5 | 18.7 |
-| startup | 5 | 16.7 |
-| settling | 5 | 15.6 |
-| response | 5 | 11.1 |
-| response_cm | 2 | 3.9 |
-| stability, trimdac, bias, clockgen, power, headroom, switches, noise, logic, flow | 64 | 8.9 |
-| faults c3_unit_missing, pair_bulk_on_tail, strobe_ungated | 7 | 2.5 |
-| core: stability | 5 | 1.3 |
+| commit 57b46a2, 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
+| commit 57b46a2, two cores, other simulations on the other six | 70.8 minutes | 139.2 minutes |
+| commit 2deea64, two cores, up to six other simulations on the other six cores in its first 30 minutes | 77.0 minutes | 151.4 minutes |
 
-| Run of `.ci/run` on commit 57b46a2, clean clone | Wall time | CPU time |
-|---|---|---|
-| 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
-| two cores, other simulations on the other six | 70.8 minutes | 139.2 minutes |
-
-The two-core run meets its budgets. On 8 cores the same runs need 147.3 CPU-minutes, over the 140 minutes of the budget, because eight simulations at once share the machine's caches and memory. The replica loop that commit c01522e adds to the stability bench raises that bench from 2.2 to 3.1 minutes. On commit a037109, with the replica amplifier, the 8-core run on an idle machine took 23.8 minutes and 151.8 CPU-minutes and ended SIGNOFF PASS with the figures of the run on commit c01522e quoted above. The two-core run was not repeated on the final design. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
+The run on commit 2deea64 misses the two-core budget by 2.0 minutes and the CPU budget by 11.4 minutes. Its benches took 8% longer in sum than on commit 57b46a2. For its first half hour `make crossings`, `make trim-range` and the seeded-noise check ran on the other six cores, which slows each simulation through the shared caches and memory, and the redrawn OTA adds devices and capacitance to every whole-filter transient. How much of the 8% each cause takes has not been measured. On 8 cores the runs need more CPU time than on two, 147.3 CPU-minutes on commit 57b46a2 and 151.8 on commit a037109, over the 140 of the budget. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
 
 ## Trim procedure
 

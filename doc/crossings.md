@@ -30,18 +30,19 @@ Each entry is the row's figure at that crossing and its verdict. A run that did 
 | nonoverlap_max | clockgen.nonoverlap_max_ns | at most 3 ns | 1.855069 met | 2.276842 met | 2.796936 met | 2.033722 met | 2.442013 met | 2.055513 met | 2.687151 met |
 | early_lead | clockgen.early_lead_min_ns | at least 0.3 ns | 0.6677127 met | 0.5894732 met | 0.6463469 met | 0.7150625 met | 0.5621323 met | 0.6421731 met | 0.5528056 met |
 | phase2_width | clockgen.ph2_width_ns | at least 45 ns | 47.41098 met | 47.09928 met | 46.39913 met | 47.24557 met | 46.91905 met | 47.17845 met | 46.57283 met |
-| vcmi_level | bias.vcmi_v | 0.4 to 0.5 V | 0.4441 met | 0.45643 met | 0.467668 met | 0.437346 met | 0.433186 met | 0.46619 met | 0.46376 met |
-| vcmi_recovery | bias.vcmi_recover_mv | at most 10 mV | 0.05985 met | 0.38077 met | 0.27672 met | 0.234375 met | 0.526415 met | 0.0837 met | 0.12652 met |
-| trim_dnl | trimdac.dnl_max_lsb | at most 0.25 LSB | 0.00157092 met | 0.000405879 met | 0.00206773 met | 0.0010984 met | 0.00189646 met | 0.00114755 met | 0.00183062 met |
-| trim_tracking | trimdac.tracking_pct | at most 10 % | 0.891557 met | 2.01287 met | 0.670996 met | 0.705176 met | 0.41033 met | 6.82924 met | 3.95609 met |
-| stability_dm | stability.pm_dm_deg | at least 60 deg | 70.5006 met | 79.2081 met | 73.0687 met | 77.0325 met | 69.2928 met | 77.6337 met | 70.5798 met |
-| stability_cm | stability.pm_cm_deg | at least 45 deg | 110.396 met | 112.202 met | 113.258 met | 115.854 met | 112.231 met | 107.365 met | 106.615 met |
-| headroom | headroom.margin_mv | at least 50 mV | 101.698 met | 497.835 met | 370.603 met | 72.1034 met | 388.978 met | 235.583 met | 137.608 met |
-| settling | settling.error_pct | at most 0.1 % | 0.00312 met | 0.038 met | 0.00198 met | 0.00133 met | 0.00137 met | 0.00388 met | 0.00265 met |
-| startup | startup.settle_us | at most 5 us | 2.319 met | 0.619 met | 0.518 met | 0.619 met | 0.418 met | 0.418 met | 0.718 met |
-| cm_error | startup.cm_error_mv | -10 to 10 mV | -7.348 met | -4.072 met | 3.025 met | 0.116 met | 6.078 met | -8.003 met | -1.621 met |
-| replica_stability | stability.pm_replica_deg | at least 60 deg | 78.4474 met | 75.3852 met | 75.7054 met | 82.514 met | 75.346 met | 79.232 met | 74.0484 met |
-| strobe_lead | settling.strobe_lead_ns | at least 1 ns | 3.4949 met | 3.6773 met | 4.462 met | 3.678 met | 3.905 met | 3.682 met | 4.104 met |
+| vcmi_level | bias.vcmi_v | 0.4 to 0.5 V | 0.444143 met | 0.456479 met | 0.467706 met | 0.437391 met | 0.433247 met | 0.466231 met | 0.463814 met |
+| vcmi_recovery | bias.vcmi_recover_mv | at most 10 mV | 0.04776 met | 0.36598 met | 0.25468 met | 0.218885 met | 0.50286 met | 0.09745 met | 0.14834 met |
+| trim_dnl | trimdac.dnl_max_lsb | at most 0.25 LSB | 0.00252691 met | 0.000646391 met | 0.00359577 met | 0.0017583 met | 0.0026154 met | 0.00183206 met | 0.00277097 met |
+| trim_span | trimdac.trim_span_mv | at least 30 mV | 33.0075 met | 31.463 met | 33.7143 met | 31.5921 met | 32.0523 met | 32.7272 met | 34.6453 met |
+| trim_tracking | trimdac.tracking_pct | at most 10 % | 0.869283 met | 2.00821 met | 0.654823 met | 0.683857 met | 0.388576 met | 6.83158 met | 3.95539 met |
+| stability_dm | stability.pm_dm_deg | at least 60 deg | 78.9843 met | 87.1891 met | 79.0447 met | 85.4138 met | 75.3428 met | 85.3265 met | 77.1111 met |
+| stability_cm | stability.pm_cm_deg | at least 45 deg | 103.687 met | 107.375 met | 108.389 met | 110.449 met | 106.601 met | 101.465 met | 100.818 met |
+| headroom | headroom.margin_mv | at least 50 mV | 101.714 met | 497.871 met | 370.853 met | 72.1162 met | 388.965 met | 235.582 met | 137.608 met |
+| settling | settling.error_pct | at most 0.1 % | 0.0028 met | 0.02721 met | 0.01654 met | 0.00259 met | 0.00121 met | 0.00582 met | 0.00151 met |
+| startup | startup.settle_us | at most 5 us | 1.918 met | 0.719 met | 0.619 met | 0.619 met | 0.118 met | 0.319 met | 0.718 met |
+| cm_error | startup.cm_error_mv | -10 to 10 mV | 1.295 met | 3.058 met | 2.445 met | 3.565 met | 2.927 met | 3.042 met | 1.658 met |
+| replica_stability | stability.pm_replica_deg | at least 60 deg | 79.7978 met | 78.58 met | 78.8136 met | 83.467 met | 78.4014 met | 80.718 met | 77.4576 met |
+| strobe_lead | settling.strobe_lead_ns | at least 1 ns | 3.4853 met | 3.773 met | 4.462 met | 3.689 met | 3.905 met | 3.681 met | 4.104 met |
 
 ## Misses and failures
 
@@ -101,18 +102,18 @@ signoff listed 30 figures of this bench and left out 8 more (see the logs).
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_high_supply | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| vcmi_v | 0.4441 | 0.45643 | 0.46767 | 0.43735 | 0.43319 | 0.46619 | 0.46376 |
-| vcmi_recover_mv | 0.05985 | 0.38077 | 0.27672 | 0.23438 | 0.52641 | 0.0837 | 0.12652 |
-| vcmi_peak_mv | 52.872 | 132.38 | 113.77 | 76.937 | 138.87 | 49.386 | 122.28 |
-| start_us | 1.3015 | 1.3015 | 1.3015 | 1.4015 | 1.1515 | 1.3015 | 1.2015 |
+| vcmi_v | 0.44414 | 0.45648 | 0.46771 | 0.43739 | 0.43325 | 0.46623 | 0.46381 |
+| vcmi_recover_mv | 0.04776 | 0.36598 | 0.25468 | 0.21888 | 0.50286 | 0.09745 | 0.14834 |
+| vcmi_peak_mv | 52.859 | 132.36 | 113.76 | 76.922 | 138.86 | 49.376 | 122.26 |
+| start_us | 1.3515 | 1.3015 | 1.3015 | 1.4515 | 1.2515 | 1.3015 | 1.3015 |
 | iota_ua | 10.075 | 10.036 | 10.092 | 9.96 | 10.014 | 10.139 | 10.235 |
 | icmfb_ua | 1.9583 | 2.0015 | 1.9724 | 1.958 | 1.9764 | 1.998 | 2.0236 |
-| idac_ua | 2.3141 | 2.2869 | 1.7848 | 2.1977 | 1.7024 | 2.1846 | 1.7577 |
-| supply_ua | 73.918 | 74.849 | 74.749 | 73.281 | 74.428 | 74.59 | 75.936 |
-| pump_ua | 15.954 | 19.68 | 19.232 | 18.273 | 18.419 | 17.254 | 17.369 |
+| idac_ua | 3.4714 | 3.427 | 2.678 | 3.2979 | 2.5534 | 3.2739 | 2.6342 |
+| supply_ua | 85.429 | 86.701 | 86.618 | 84.468 | 86.123 | 86.339 | 88.116 |
+| pump_ua | 15.953 | 19.677 | 19.23 | 18.271 | 18.417 | 17.252 | 17.367 |
 | iota_dvdd_pct | 0.25783 | 0.13521 | 0.15707 | 0.17779 | 0.18387 | 0.19048 | 0.20023 |
 | icmfb_dvdd_pct | 0.19475 | 0.10192 | 0.11323 | 0.13404 | 0.13054 | 0.14766 | 0.14268 |
-| idac_dvdd_pct | 8.4566 | 8.1197 | 4.824 | 8.1112 | 4.6617 | 8.1542 | 4.2195 |
+| idac_dvdd_pct | 8.4522 | 8.1194 | 4.8238 | 8.1134 | 4.6617 | 8.1516 | 4.2067 |
 | vcmi_dvdd_mv | 0.34458 | 0.20352 | 0.30424 | 0.23349 | 0.28254 | 0.31755 | 0.41251 |
 | vcmi_idle_v | 0.44483 | 0.45759 | 0.469 | 0.43833 | 0.43504 | 0.46676 | 0.46476 |
 
@@ -120,48 +121,49 @@ signoff listed 30 figures of this bench and left out 8 more (see the logs).
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_high_supply | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| step_ua | 0.28913 | 0.2857 | 0.22292 | 0.27461 | 0.21266 | 0.27294 | 0.21953 |
-| dnl_max_lsb | 0.0015709 | 0.00040588 | 0.0020677 | 0.0010984 | 0.0018965 | 0.0011476 | 0.0018306 |
-| total_spread_pct | 2.4761e-10 | 2.7178e-09 | 5.1878e-10 | 2.0054e-10 | 4.4022e-10 | 1.2106e-10 | 4.2645e-10 |
-| compliance_pct | 0.042587 | 0.039942 | 0.069099 | 0.046806 | 0.06418 | 0.030792 | 0.054481 |
-| full_scale_ua | 9.1075 | 8.9997 | 7.0221 | 8.6503 | 6.6991 | 8.5977 | 6.9153 |
-| idac_v | 0.88648 | 0.82232 | 0.83495 | 0.80845 | 0.75078 | 0.8862 | 0.83599 |
-| idac_ua | 2.3144 | 2.2864 | 1.7842 | 2.1979 | 1.7019 | 2.1845 | 1.7569 |
-| tracking_pct | 0.89156 | 2.0129 | 0.671 | 0.70518 | 0.41033 | 6.8292 | 3.9561 |
+| step_ua | 0.43363 | 0.42808 | 0.33434 | 0.41201 | 0.31887 | 0.40897 | 0.3289 |
+| dnl_max_lsb | 0.0025269 | 0.00064639 | 0.0035958 | 0.0017583 | 0.0026154 | 0.0018321 | 0.002771 |
+| total_spread_pct | 3.3019e-10 | 7.7188e-10 | 7.0992e-09 | 2.2723e-10 | 3.1086e-10 | 5.9518e-09 | 3.5162e-10 |
+| compliance_pct | 0.04787 | 0.04506 | 0.20223 | 0.051193 | 0.12216 | 0.034228 | 0.13739 |
+| full_scale_ua | 13.659 | 13.484 | 10.532 | 12.978 | 10.045 | 12.883 | 10.36 |
+| idac_v | 0.95062 | 0.87933 | 0.91434 | 0.86746 | 0.82434 | 0.94508 | 0.91116 |
+| idac_ua | 3.4718 | 3.4262 | 2.677 | 3.2981 | 2.5526 | 3.2737 | 2.633 |
+| trim_span_mv | 33.008 | 31.463 | 33.714 | 31.592 | 32.052 | 32.727 | 34.645 |
+| tracking_pct | 0.86928 | 2.0082 | 0.65482 | 0.68386 | 0.38858 | 6.8316 | 3.9554 |
 
 ### stability
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_high_supply | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| fc | 1.5314e+07..9.9086e+07 | 1.1226e+07..1.0034e+08 | 8.1063e+06..6.4128e+07 | 9.7482e+06..9.4441e+07 | 9.3085e+06..6.8321e+07 | 1.2541e+07..9.0308e+07 | 9.2164e+06..6.4418e+07 |
-| phc | -109.5..-59.664 | -104.61..-54.112 | -106.93..-53.896 | -102.97..-55.935 | -110.71..-54.711 | -102.37..-60.004 | -109.42..-61.033 |
-| pm_dm_deg | 70.501 | 79.208 | 73.069 | 77.032 | 69.293 | 77.634 | 70.58 |
-| pm_cm_deg | 110.4 | 112.2 | 113.26 | 115.85 | 112.23 | 107.36 | 106.61 |
-| pm_replica_deg | 78.447 | 75.385 | 75.705 | 82.514 | 75.346 | 79.232 | 74.048 |
+| fc | 1.4488e+07..7.8086e+07 | 1.1224e+07..7.686e+07 | 8.1018e+06..4.9785e+07 | 9.7232e+06..7.3707e+07 | 9.2963e+06..5.3544e+07 | 1.2223e+07..6.966e+07 | 9.0752e+06..4.9963e+07 |
+| phc | -101.02..-65.418 | -101.42..-57.587 | -101.19..-56.328 | -96.533..-61.424 | -104.66..-57.466 | -99.282..-64.461 | -102.89..-64.378 |
+| pm_dm_deg | 78.984 | 87.189 | 79.045 | 85.414 | 75.343 | 85.326 | 77.111 |
+| pm_cm_deg | 103.69 | 107.38 | 108.39 | 110.45 | 106.6 | 101.47 | 100.82 |
+| pm_replica_deg | 79.798 | 78.58 | 78.814 | 83.467 | 78.401 | 80.718 | 77.458 |
 
 ### headroom
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_high_supply | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| margin_mv | 101.7 | 497.83 | 370.6 | 72.103 | 388.98 | 235.58 | 137.61 |
+| margin_mv | 101.71 | 497.87 | 370.85 | 72.116 | 388.96 | 235.58 | 137.61 |
 
 ### settling
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_high_supply | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
 | vhigh | 1.62 | 1.98 | 1.98 | 1.62 | 1.98 | 1.62 | 1.98 |
-| fall | 8.208e-07..4.4208e-06 | 8.206e-07..4.4205e-06 | 8.2071e-07..4.4207e-06 | 8.207e-07..4.4207e-06 | 8.2058e-07..4.4206e-06 | 8.2082e-07..4.4208e-06 | 8.207e-07..4.4207e-06 |
-| rise | 8.243e-07..4.4243e-06 | 8.2428e-07..4.4243e-06 | 8.2517e-07..4.4252e-06 | 8.244e-07..4.4244e-06 | 8.245e-07..4.4245e-06 | 8.245e-07..4.4245e-06 | 8.248e-07..4.4248e-06 |
-| strobe_lead_ns | 3.4949 | 3.6773 | 4.462 | 3.678 | 3.905 | 3.682 | 4.104 |
-| error_pct | 0.00312 | 0.038 | 0.00198 | 0.00133 | 0.00137 | 0.00388 | 0.00265 |
+| fall | 8.2083e-07..4.4208e-06 | 8.2051e-07..4.4205e-06 | 8.2071e-07..4.4207e-06 | 8.2072e-07..4.4207e-06 | 8.2058e-07..4.4206e-06 | 8.2082e-07..4.4208e-06 | 8.207e-07..4.4207e-06 |
+| rise | 8.2432e-07..4.4243e-06 | 8.2428e-07..4.4243e-06 | 8.2517e-07..4.4252e-06 | 8.2442e-07..4.4244e-06 | 8.245e-07..4.4245e-06 | 8.245e-07..4.4245e-06 | 8.248e-07..4.4248e-06 |
+| strobe_lead_ns | 3.4853 | 3.773 | 4.462 | 3.689 | 3.905 | 3.681 | 4.104 |
+| error_pct | 0.0028 | 0.02721 | 0.01654 | 0.00259 | 0.00121 | 0.00582 | 0.00151 |
 
 ### startup
 
 | Figure | ss_cold_rc_low | ff_cold_rc_high | ss_hot_high_supply | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| settle_us | 2.319 | 0.619 | 0.518 | 0.619 | 0.418 | 0.418 | 0.718 |
-| cm_error_mv | -7.348 | -4.072 | 3.025 | 0.116 | 6.078 | -8.003 | -1.621 |
+| settle_us | 1.918 | 0.719 | 0.619 | 0.619 | 0.118 | 0.319 | 0.718 |
+| cm_error_mv | 1.295 | 3.058 | 2.445 | 3.565 | 2.927 | 3.042 | 1.658 |
 
 ## Run
 
-Run by `make crossings` on commit c01522e.
+Run by `python3 tools/crossings.py` on commit 69d1983, work tree with uncommitted changes.
