@@ -194,8 +194,9 @@ The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-mi
 | commit 57b46a2, 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
 | commit 57b46a2, two cores, other simulations on the other six | 70.8 minutes | 139.2 minutes |
 | commit 2deea64, two cores, up to six other simulations on the other six cores in its first 30 minutes | 77.0 minutes | 151.4 minutes |
+| commit 99c7da8 (the circuit of 2deea64), 8 cores, idle machine | 26.6 minutes | 174.0 minutes |
 
-The run on commit 2deea64 misses the two-core budget by 2.0 minutes and the CPU budget by 11.4 minutes. Its benches took 8% longer in sum than on commit 57b46a2. For its first half hour `make crossings`, `make trim-range` and the seeded-noise check ran on the other six cores, which slows each simulation through the shared caches and memory, and the redrawn OTA adds devices and capacitance to every whole-filter transient. How much of the 8% each cause takes has not been measured. On 8 cores the runs need more CPU time than on two, 147.3 CPU-minutes on commit 57b46a2 and 151.8 on commit a037109, over the 140 of the budget. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
+The circuit sized for noise misses every sign-off budget. The two-core run on commit 2deea64 takes 2.0 minutes and 11.4 CPU-minutes too many, with other simulations on the other cores for its first half hour, and the 8-core run on an idle machine 1.6 minutes and 34.0 CPU-minutes too many. Against the runs of the first drawn core (70.8 minutes on two cores, 23.8 minutes and 151.8 CPU-minutes on 8 cores on commit a037109), the benches take 8% to 12% longer, most of it in the trim, model, settling and startup transients of the extracted core, whose OTA now has more devices and capacitance. The sign-off must be cut back within its budgets before more blocks are drawn, and which records can be shortened without moving a figure has not been measured yet. On 8 cores the runs need more CPU time than on two, 147.3 CPU-minutes on commit 57b46a2 and 151.8 on commit a037109, over the 140 of the budget. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
 
 ## Trim procedure
 
