@@ -50,7 +50,7 @@ xccb zb outn sky130_fd_pr__cap_mim_m3_1 w=37.3 l=37.3
 
 * second-stage replica at 1/8 scale, one 15 um finger of each type as in the drawn
 * second stage, because the kit's models are binned by finger width and narrower
-* replica fingers shifted the gap vctl - vbref by up to 5 mV; its PMOS gate is the
+* replica fingers shifted the gap vctl - vbref by up to 5.2 mV; its PMOS gate is the
 * CMFB reference
 * The CMFB's amplifier drives vbref so that the replica's drain vrep sits at vcm,
 * where the outputs sit, so both PMOS run at the same VSD and current density.
