@@ -1,4 +1,8 @@
 * response bench body, DC levels then a 500 kHz tone
+
+* The gains read the same to 0.0004 dB at trtol=10 as at trtol=1 (tt and ff_cold),
+* with 16% fewer iterations than at the default of 7.
+.option trtol=10
 * supplies and references
 vdd vdd 0 {vdd}
 vcm vcm 0 0.9

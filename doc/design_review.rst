@@ -61,7 +61,9 @@ row names another run.
      - A sign-only search leaves up to 0.6 mV, more than the 0.5 mV offset row.
      - high
      - 0.3 mV OTA step, a clocked confirming transient that moves the code by
-       the measured offset, and the better of two neighbouring codes is kept.
+       the measured offset, and the better of two neighbouring codes is kept
+       (the neighbour is run only where the remaining offset exceeds 0.33 of a
+       step, below which no neighbour can read less).
      - trim bench (offset_trimmed, 0.266 mV worst over 30 samples),
        tests/test_trim.py (planted offset, sign-swapped and garbled readings)
    * - R6

@@ -1,6 +1,7 @@
 """Trim procedure tests"""
 
 import math
+import random
 import re
 from pathlib import Path
 
@@ -156,6 +157,38 @@ def test_refine_keeps_best_code(offset, injection, start):
     assert best != start
     assert abs(offsets[best]) <= OTA_STEP
     assert len(offsets) <= 3
+
+
+
+def test_refine_skips_a_neighbour_that_cannot_read_less():
+    calls = []
+
+    def filter_offset(code):
+        calls.append(code)
+        return 0.1e-3 + TRIM_SIGN * search.FILTER_STEP * (code - 30)
+
+    best, offsets = search.refine(30, filter_offset, report=print)
+    assert best == 30
+    assert calls == [30]
+
+
+# Steps from 0.92 x 0.75 to 0.92 x 1.25 of FILTER_STEP and offsets across two codes: the
+# neighbour that refine leaves out never reads less than the code it keeps.
+def test_refine_floor_loses_no_better_code():
+    rng = random.Random(1)
+    for _ in range(20000):
+        steps = [search.FILTER_STEP * rng.uniform(0.92 * 0.75, 0.92 * 1.25) for _ in range(TOP_CODE)]
+        base = rng.uniform(-2e-3, 2e-3)
+        start = rng.randrange(8, TOP_CODE - 8)
+
+        def filter_offset(code):
+            low, high = sorted((start, code))
+            moved = sum(steps[low:high])
+            return base + TRIM_SIGN * (moved if code >= start else -moved)
+
+        best, offsets = search.refine(start, filter_offset)
+        full, _ = search.refine(start, filter_offset, floor=0.0)
+        assert abs(filter_offset(best)) <= abs(filter_offset(full)) + 1e-15
 
 
 # Deck text

@@ -19,6 +19,15 @@ DC_GAIN = 1.0
 # Step at the filter input at tt, from the range-end runs of make trim-range
 FILTER_STEP = 0.52e-3
 
+# A neighbour code can only read a smaller offset when the remaining offset exceeds half
+# the smallest step that a code can make. The step between two codes is at least
+# (1 - 0.25) of the DAC's own, by the quarter-step DNL that the trimdac bench holds in
+# every mismatch sample (rows trim_dnl and trim_dnl_mismatch), and the DAC's step is
+# at least 0.92 of FILTER_STEP, the least span over the 30 mismatch samples at tt
+# (30.1 against 32.6 mV, trimdac bench and make trim-range). Half of 0.75 x 0.92 is
+# 0.345; 0.33 leaves a further 4% for the clocked reading.
+NEIGHBOUR_FLOOR = 0.33
+
 # A second run of the same deck must repeat its reading, or the mismatch draw moved.
 REPEAT_TOLERANCE = 1e-6
 
@@ -99,8 +108,10 @@ def final_value(held, pole=POLE, pairs=4):
     return sum(estimates) / len(estimates)
 
 
-def refine(code, offset_of, step=FILTER_STEP, report=quiet):
-    """Move the code by the clocked offset and keep the best code measured."""
+def refine(code, offset_of, step=FILTER_STEP, floor=NEIGHBOUR_FLOOR, report=quiet):
+    """Move the code by the clocked offset and keep the best code measured. The neighbour
+    toward the remaining offset is measured only when that offset exceeds floor x step,
+    below which no neighbour can read less."""
     offsets = {}
 
     def offset(trial):
@@ -116,9 +127,9 @@ def refine(code, offset_of, step=FILTER_STEP, report=quiet):
     moved = code - TRIM_SIGN * round(offset(code) / step)
     moved = min(max(moved, 0), TOP_CODE)
 
-    # Try the neighbour toward the remaining offset
+    # Try the neighbour toward the remaining offset, where it could read less
     remaining = offset(moved)
-    if remaining != 0:
+    if abs(remaining) > floor * step:
         neighbour = moved - TRIM_SIGN * (1 if remaining > 0 else -1)
         if 0 <= neighbour <= TOP_CODE:
             offset(neighbour)

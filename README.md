@@ -200,6 +200,6 @@ The circuit sized for noise misses every sign-off budget. The two-core run on co
 
 ## Trim procedure
 
-With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.0 us (0.8 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C. The code is moved by the measured offset over the 0.52 mV step, and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure, in transients of 0.7 us with rst released at 0.1 us.
+With rst high, clk held low and both inputs at vcm, `python3 -m trim` runs a successive-approximation search from trim5 down to trim0 on DC operating points, reading the sign of v(outp) - v(outn). It rejects an operating point whose output common mode is more than 100 mV from vcm, and it requires the reading to change sign between the final code and its neighbour. A clocked transient of 1.0 us (0.8 us after rst falls) then measures the filter's offset, including charge injection, as the final value extrapolated from the last held updates with the pole p = 11/15. The pole in the transistor records is 0.7331 at 27 C and about 0.732 at 125 C. The code is moved by the measured offset over the 0.52 mV step, the neighbour toward the remaining offset is measured when that offset exceeds 0.33 steps (below that no neighbour can read less, with the quarter-step DNL and the least span of the mismatch samples), and the best code measured is kept. The same code is then run at -40 and 125 C and at 1.62 and 1.98 V for the drift figure, in transients of 0.7 us with rst released at 0.1 us. The session's transients run at trtol=10: against transients at trtol=1 on two mismatch samples their offsets were off by 0.010 mV rms and 0.020 mV at most, the same as at the default of 7, with 16 to 19% fewer iterations.
 
 Every analysis of one part runs in one ngspice session (pipe mode): the deck is read once, and each operating point and transient sets its trim code, supply and temperature with `alter` and `option`, so the mismatch draw is the same for all of them. Separate runs of each deck and the session read the same offsets to the last printed digit on the two samples compared, and over all 30 samples the session gives the least and worst trimmed offset and drift of the sign-off run on commit e75b446. The 180 confirming transients of the sign-off run on commit 8915ca3, which stopped at 1.7 us, were cut at 1.0 us and read again, and the offsets moved by 0.062 mV at most, against the 0.27 mV between the worst trimmed offset and its limit. The 120 drift transients of 0.7 us read at most 0.058 mV (0.022 mV rms) away from the same transients of 1.0 us, against the 2.5 mV between the worst drift and its limit (doc/signoff_time.md).

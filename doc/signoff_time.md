@@ -40,15 +40,37 @@ The CPU time is the user and system time of .ci/run and every process under it, 
 | Initial condition at vcm on both outputs and at 0.45 V on both summing nodes, ripple read over 2 to 6 us in place of 4 to 8 us | psrr | tt 75.53, ff_hot 74.76, worst sample 53.71 dB | tt 75.57, ff_hot 74.81, worst sample 53.56 dB | 25% of the psrr bench |
 | Initial condition at the +0.2 V level, segments of 2 us in place of 3 us for the first level, record 9 us in place of 10 us | response, response_cm, model | tt -0.0201 / -3.0274 dB, ff_hot -0.0372 / -3.0246 dB, ss_cold -0.0184 / -3.0278 dB (DC gain / gain at 500 kHz) | tt -0.0202 / -3.0273, ff_hot -0.0371 / -3.0247, ss_cold -0.0184 / -3.0278 | 10% of those benches |
 | Record of 7 us in place of 8 us | startup | ss_cold 4.118 us, ff_cold 1.119 us | the same | 12% of the startup bench |
+| The neighbour code measured only where the remaining offset exceeds 0.33 of a step, below which no neighbour can read less (quarter-step DNL, least span of the mismatch samples) | trim | the kept code and offset of every sample | the same by construction; tests/test_trim.py checks 20,000 random offsets and step tables | one of the two or three confirming transients in about two thirds of the samples |
+| Truncation tolerance trtol=10 in the trim session | trim | 12 readings of samples 1 and 2, tt | within 0.020 mV of trtol=1, as at the default (Numerical accuracy, below) | 19% fewer iterations in a confirming transient |
+| trtol=10 in the response deck | response, response_cm, model | tt -0.0191 / -3.0282 dB | tt -0.0188 / -3.0283 dB, within 0.0004 dB of trtol=1 at tt and ff_cold | 16% fewer iterations (61,794 in place of 73,535 at tt) |
 
 The figures before are single-corner runs of `signoff sim` with the benches of commit f531d9b, and after are runs of the changed benches (trim: 30 samples of each version, on commits f964755 and d7ca154). The trim session read the same offsets as separate runs of each deck on two samples, and its 30 samples reproduce the least and worst trimmed offset (0.0006 and 0.230 mV) and drift (0.0532 and 0.4628 mV) of the sign-off run on commit e75b446. The start-up records of 8 us at ss_cold and ff_cold were cut at 7 us and read again with the same result before the bench was changed.
 
 The supply-rejection figure of a corner is read from an output ripple of about 2 uV, near what ngspice resolves, and it moves by up to 1 dB with the window and the step (below). The mismatch sample that binds the row moved by 0.15 dB. Against the sign-off run on commit e75b446, the whole-filter figures of the run on commit 57b46a2 moved as follows, and every other figure is the same to its printed digits: supply rejection 75.5, 75.6, 75.5, 76.5, 74.8 dB to 75.6, 75.4, 74.4, 76.0, 74.8 dB (tt, ss_hot, ss_cold, ff_cold, ff_hot), worst mismatch sample 53.71 to 53.56 dB, worst drift 0.463 to 0.420 mV, model agreement within 0.0003 to within 0.0002 dB, DC gain and gain at 500 kHz by 0.0001 dB at most.
 
+## Numerical accuracy of the records
+
+The trials of a looser truncation tolerance were read against the same benches at trtol=1, the tightest setting, one bench at its worst corner on commit e3ec902 (the circuit of 2deea64). The table gives the figure at each setting.
+
+| Figure | trtol=1 | trtol=7 (default) | trtol=10 | trtol=20 |
+|---|---|---|---|---|
+| settling error, ff_cold | 0.0056% | 0.0372% | 0.0276% | 0.0020% |
+| start-up time, ss_cold | 2.218 us | 2.119 us | 2.719 us | 2.618 us |
+| common-mode error at start-up, ss_cold | +1.95 mV | +3.40 mV | -3.07 mV | +0.64 mV |
+| DC gain and gain at 500 kHz, tt | -0.0192, -3.0280 dB | -0.0191, -3.0282 dB | -0.0188, -3.0283 dB | -0.0195, -3.0277 dB |
+| DC gain and gain at 500 kHz, ff_cold | -0.0162, -3.0289 dB | -0.0160, -3.0288 dB | -0.0163, -3.0285 dB | |
+| DC gain and gain at 500 kHz with the input common mode 0.1 V low and high, tt | -0.0188, -3.0282 and -0.0195, -3.0281 dB | -0.0189, -3.0281 and -0.0195, -3.0282 dB | -0.0186, -3.0283 and -0.0193, -3.0284 dB | |
+| trim offsets of two mismatch samples at tt (12 readings), difference from trtol=1 | | 0.010 mV rms, 0.022 mV at most | 0.010 mV rms, 0.020 mV at most | 0.028 mV rms, 0.045 mV at most |
+
+The gains and the trim offsets are as close to the tight setting at trtol=10 as at the default, so the trim session and the response deck (response, response_cm and the model bench's transistor run) run at trtol=10 (above). The settling error, the start-up time and its common-mode error are not converged at the default. The settling error at ff_cold is the trapezoidal sawtooth of a few microvolts on an update that ends near 0 V, and reads 0.0056% at the tight setting against the 0.0372% that the sign-off prints, so the row's figure errs on the high side. The common mode at the end of the start-up record is still moving at ss_cold (it rises by 1 mV over the last 2 us at the default setting) and moves by about 3 mV either way with the tolerance, so the cm_error row's figure carries about 3 mV of numerical error against its 10 mV limit. The sign-off keeps the default for these benches.
+
 ## What was tried and not kept
 
 | Trial | Result |
 |---|---|
+| Truncation tolerance trtol=20 in place of 7 in every bench | 39% fewer Newton iterations in the response transient at tt, but the start-up time at ss_cold read 2.618 in place of 2.119 us, the settling error at ff_cold 0.0020 in place of 0.0372%, and the trim offsets moved by up to 0.045 mV |
+| trtol=10 in every bench | 16% fewer iterations, but the start-up time at ss_cold read 2.719 us and its common-mode error -3.07 in place of +3.40 mV, the settling error at ff_cold 0.0276%, and the supply rejection of one mismatch sample at tt 78.0 in place of 59.2 dB |
+| One DC sweep of an index in place of separate operating points in the characteriser, the probe and the trim pins following the index through PWL sources | every point of the sweep still ran ngspice's gmin stepping, because plain Newton did not converge from the point before, even with 200 iterations or a 1 TOhm shunt on every node; 18% faster on the 60 trim codes and no faster on the OTA curve |
 | Step cap of the settling bench 1 ns in place of 0.25 ns, ff_cold | settling error 0.0747% in place of 0.0073%, and the gate-level logic dropped a strobe, so strobe_lead had no value |
 | Step cap of the settling bench 0.5 ns, ff_cold and ss_cold | 0.0155% and 0.0047% in place of 0.0073% and 0.0031%, and no faster at ff_cold |
 | Step cap of the startup bench 2 ns and 1 ns, ss_cold | 3.919 and 3.918 us in place of 4.118 us, because the common mode sits 16 mV inside the 20 mV band there |
