@@ -8,10 +8,13 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 all: layout logic flow
 
-layout: build/layout/core.gds
+# drawn leaves, each from its own script in layout/
+LEAVES := $(filter core network bias clockgen,$(basename $(notdir $(wildcard layout/*.py))))
 
-build/layout/core.gds: layout/core.py
-	$(KLAYOUT_PYTHON) layout/core.py $@
+layout: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: $(wildcard layout/*.py)
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 layout-png: build/layout/core.gds
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/core.gds doc/core_layout.png
@@ -46,7 +49,7 @@ model-trim: layout logic
 logic:
 	$(PYTHON) tools/cell_blackboxes.py
 	mkdir -p build/logic
-	yosys -q -l build/logic/yosys.log -p "tcl flow/logic.tcl build/logic rtl/sky130_fd_sc_hd_spice_order.v"
+	yosys -q -l build/logic/yosys.log -p "tcl flow/logic.tcl build/logic build/logic/sky130_fd_sc_hd_spice_order.v"
 
 flow:
 	flow/run.sh

@@ -230,6 +230,32 @@ row names another run.
        startup, stability bench row replica_stability (at least 60 degrees),
        and ``make crossings``, which runs the startup bench at every crossing
        including slow transistors with high passives at 1.98 V and 125 C
+   * - Q1
+     - Drawing the capacitor arrays as a leaf would leave the characteriser,
+       which counted the C1, C2 and C3 units inside the ullsift subcircuit,
+       with none to count, so the model bench would stop at every corner and
+       the c3_unit_missing patch would no longer apply.
+     - high
+     - The switches and arrays moved into the network leaf (spice/network.spice,
+       layout/network.py). The characteriser reads the units from the first
+       netlist of the simulation that defines network, which is the extracted
+       leaf once it is drawn, as ngspice keeps the first definition. The fault
+       is planted in the network's schematic and its layout script together
+       (the fourth C3 unit of each side is drawn as a dummy), so LVS still
+       matches and the extracted array lacks the unit.
+     - model bench at every corner with the network extracted, the
+       c3_unit_missing fault (built with ``make -B layout``),
+       tests/test_characterise.py (the first definition is taken)
+   * - Q2
+     - One locked limits file cannot serve three leaf configurations, because
+       each configuration includes the limits file of its own name.
+     - medium
+     - network.limits.toml, bias.limits.toml and clockgen.limits.toml (kind,
+       kit and the five corners, no row) are copied from the lock, and each
+       leaf's configuration signoff/NAME.toml includes its own and adds one
+       row of the project's own on the leaf alone.
+     - ``signoff run`` on signoff/network.toml, bias.toml and clockgen.toml
+       (its lock check compares each copy with the lock)
    * - Q3
      - The replica amplifier leaves the CMFB's own clocked error, about -6 mV
        at ss_cold and more with low passives.

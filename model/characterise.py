@@ -113,7 +113,7 @@ def subcircuit_body(text, name):
     raise CharacteriseError(f"no complete subcircuit {name} in the netlist")
 
 
-def unit_arrays(text, cell="ullsift"):
+def unit_arrays(text, cell="network"):
     """Unit counts a side of C1, C2 and C3 in the cell, with the unit's w and l."""
     units = {name: [[], []] for name in ARRAYS}
     sizes = {}
@@ -174,11 +174,13 @@ def array_lines(arrays):
     return lines
 
 
-def top_netlist(files):
-    found = [path for path in files if "ullsift" in subcircuits(Path(path).read_text())]
-    if len(found) != 1:
-        raise CharacteriseError(f"{len(found)} design files define ullsift")
-    return found[0]
+# ngspice keeps the first definition of a subcircuit, so the arrays are read where the
+# simulated network comes from: the extracted leaf in the netlist once it is drawn.
+def network_netlist(paths, cell="network"):
+    for path in paths:
+        if cell in subcircuits(Path(path).read_text()):
+            return Path(path)
+    raise CharacteriseError(f"no netlist of the simulation defines {cell}")
 
 
 # ngspice output
@@ -450,7 +452,7 @@ class Characteriser:
 
     # Capacitor arrays
     def arrays(self):
-        path = top_netlist(self.files)
+        path = network_netlist([self.netlist, *self.files])
         arrays = unit_arrays(path.read_text())
         self.arrays_file.write_text("\n".join(array_lines(arrays)) + "\n")
         counts = ", ".join(f"{name} {count}" for name, count in arrays.counts.items())

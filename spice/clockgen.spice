@@ -36,10 +36,6 @@ xbt u out vdd vss clockgen_inv wn=2 wp=7.5 $ 0.3 ns edges into 250 fF at ff_cold
 xbs v outb vdd vss clockgen_inv wn=2 wp=7.5 $ wp/wn balances rise and fall at ss_cold
 xeu u vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF
 xev v vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF
-cwt t vss 1f
-cws s vss 1f
-cwu u vss 2f
-cwv v vss 2f
 .ends clockgen_drv
 
 * lead delay, inverting: a falling i reaches o after about 0.45 ns at ff_cold
@@ -48,16 +44,14 @@ xr i r vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 12 kOhm
 xc vss r vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 17 fF while r is above vtn
 xb r o vdd vss clockgen_inv wn=3 wp=2 $ low threshold, so only the falling edge is slow
-cwr r vss 2f
 .ends clockgen_lead
 
 * non-overlap delay, inverting: a rising i reaches o after about 1.6 ns at ff_cold
 .subckt clockgen_gap i o vdd vss
 xr i r vss sky130_fd_pr__res_high_po w=0.35 l=22 $ 21 kOhm
-xc vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1.5 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 100 fF while r is below vdd - |vtp|
+xc vdd r vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1.5 nf=1
++ ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 88 fF below vdd - |vtp|; w=8 gave 3.07 ns at ss_hot once drawn
 xb r o vdd vss clockgen_inv wn=2 wp=12 $ high threshold, so only the rising edge is slow
-cwr r vss 2f
 .ends clockgen_gap
 
 * Each delay drives its resistor straight from the node before it, so the late
@@ -98,13 +92,4 @@ xel2 l2b vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xef1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xef2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* wire loads
-cwckn ckn vss 2f
-cwckp ckp vss 2f
-cwn1 n1 vss 2f
-cwn2 n2 vss 2f
-cwl1 l1b vss 2f
-cwl2 l2b vss 2f
-cwf1 f1 vss 2f
-cwf2 f2 vss 2f
 .ends clockgen

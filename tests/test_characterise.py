@@ -53,7 +53,20 @@ def test_unit_arrays_rejects_multiplier_and_missing_array():
     with pytest.raises(CharacteriseError, match="no c3 units"):
         ch.unit_arrays(without_c3)
     with pytest.raises(CharacteriseError, match="no complete subcircuit"):
-        ch.unit_arrays(text.replace(".ends ullsift", ""))
+        ch.unit_arrays(text.replace(".ends network", ""))
+
+
+
+# The arrays come from the first netlist that defines the network, as in ngspice
+def test_network_netlist_takes_the_first_definition(tmp_path):
+    extracted = tmp_path / "cells.spice"
+    extracted.write_text("* cells\n.subckt core a b\n.ends core\n.subckt network a b\n.ends network\n")
+    schematic = tmp_path / "network.spice"
+    schematic.write_text((CASES / "arrays.spice").read_text())
+    assert ch.network_netlist([extracted, schematic]) == extracted
+    assert ch.network_netlist([schematic, extracted]) == schematic
+    with pytest.raises(CharacteriseError, match="defines missing"):
+        ch.network_netlist([tmp_path / "cells.spice"], cell="missing")
 
 
 # Offsets

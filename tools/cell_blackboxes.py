@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = "sky130_fd_sc_hd"
 KIT_SPICE = f"sky130A/libs.ref/{LIBRARY}/spice/{LIBRARY}.spice"
-OUTPUT = ROOT / "rtl" / f"{LIBRARY}_spice_order.v"
+OUTPUT = ROOT / "build" / "logic" / f"{LIBRARY}_spice_order.v"
 
 
 class SubcktError(ValueError):

@@ -18,7 +18,7 @@ BENCHES = ["switches", "clockgen", "bias", "trimdac", "stability", "headroom", "
 SIGNOFF = "signoff/ullsift.toml"
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
-SOURCES = ["spice/*.spice", "benches/*", "measure/*.py", "signoff/ullsift*.toml", "layout/core.py"]
+SOURCES = ["spice/*.spice", "benches/*", "measure/*.py", "signoff/ullsift*.toml", "layout/*.py"]
 COMMAND = "make crossings" if "MAKELEVEL" in os.environ else "python3 tools/crossings.py"
 
 # A bench that hangs is ended after this long, and is recorded as failed.

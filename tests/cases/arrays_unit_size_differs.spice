@@ -3,7 +3,7 @@
 xc1p1 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends ota_stub
 
-.subckt ullsift inp inn outp outn vdd vss
+.subckt network inp inn outp outn vdd vss
 * switches are left out
 xs4p c1rp sump ph2e ph2eb vdd vss tgate
 xc1p1 c1rp c1lp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -27,4 +27,4 @@ xc3n1 c3ln c3rn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xc3n2 c3ln c3rn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * a decoupling capacitor on other nets does not count
 xdecap vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-.ends ullsift
+.ends network

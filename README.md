@@ -67,7 +67,7 @@ The block benches and the headroom, settling and startup benches were run at sev
 
 ## Layout
 
-The core (OTA, CMFB with its four bootstrapped switches, and trim DAC) is drawn by layout/core.py with klayout.db on sky130A's layers. `make layout` writes build/layout/core.gds, which is not committed. The trim DAC sits at the bottom, the OTA in the middle and the CMFB on top, each mirror-symmetric about the core's vertical axis, with vdd and vss straps on met3 down both sides. The core measures 153.4 by 229.7 um (35,242 um², core.area_um2).
+The core (OTA, CMFB with its four bootstrapped switches, and trim DAC) is drawn with klayout.db on sky130A's layers by the scripts in layout/, one block a file, and layout/core.py places the blocks and wires them together. `make layout` writes build/layout/core.gds, which is not committed. The trim DAC sits at the bottom, the OTA in the middle and the CMFB on top, each mirror-symmetric about the core's vertical axis, with vdd and vss straps on met3 down both sides. The core measures 153.4 by 229.7 um (35,242 um², core.area_um2).
 
 ![Core layout](doc/core_layout.png)
 
@@ -135,9 +135,9 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, bootsw_est, tgate |
-| layout/ | core.py, which draws the core (OTA, CMFB, trim DAC) with klayout.db |
+| layout/ | the core's layout scripts for klayout.db: kit.py with the kit's layers and device primitives, one file a block (ota.py, bootsw.py, cmfb.py, trimdac.py) and core.py, which assembles the core |
 | model/ | ullsift.sv, the real-number SystemVerilog model of the filter and its testbench, the characteriser, the model runs and the model bench |
-| rtl/ | ctrl.sv, the control logic, its self-checking testbench and reset test, and the generated SPICE-order blackboxes of the kit's cells |
+| rtl/ | ctrl.sv, the control logic, its self-checking testbench and reset test |
 | logic/ | the logic bench, which runs the two Icarus testbenches |
 | flow/ | the synthesis script, the stock OpenROAD flow's configuration and constraints, and the flow bench |
 | benches/ | ngspice decks, one a bench, and the crossings' configuration |
@@ -145,7 +145,7 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | trim/ | the production trim procedure, also run as the trim bench |
 | signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
 | tests/ | pytest tests of the measurements, the trim procedure and the model, and in tests/cases/ their inputs and the planted patches |
-| tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim`, `make noise-check` and `make layout-png`, the generator of the kit's blackboxes, and the datasheet's curves and table |
+| tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim`, `make noise-check` and `make layout-png`, the generator of the kit's SPICE-order blackboxes (written to build/logic by `make logic`), and the datasheet's curves and table |
 | doc/ | design review table, design failures, the long runs' records and the layout picture |
 
 ## Running it

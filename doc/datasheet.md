@@ -98,7 +98,7 @@ Every whole-filter figure comes from ngspice with the drawn core extracted by Ma
 
 ## Offset and trim
 
-The trim DAC moves the offset at the filter input by about 0.52 mV a code. On the tt model, whose trim table the characteriser measured on the extracted core in the sign-off run on commit 2deea64, code 0 gives -16.37 mV and code 63 gives +16.39 mV, a range of 32.8 mV, and `make trim-range` found 32.6 mV on the transistors of the same circuit (doc/trim_range.md). The trimdac bench's row trim_span holds the span at 31.6 to 33.5 mV over the corners, at least 30 mV. Trim runs at 27 C with rst high and clk low: the successive-approximation search reads the sign of the open-loop output, and a short clocked transient then confirms the code and its neighbour.
+The trim DAC moves the offset at the filter input by about 0.52 mV a code. On the tt model, whose trim table the characteriser measured on the extracted core in the sign-off run on commit 2deea64, code 0 gives -16.37 mV and code 63 gives +16.39 mV, a range of 32.8 mV, and `make trim-range` found 32.6 mV on the transistors of the same circuit (doc/trim_range.md). The trimdac bench's row trim_span holds the span at 31.6 to 33.5 mV over the corners, at least 30 mV. Trim runs at 27 C with rst high and clk low: the successive-approximation search reads the sign of the open-loop output, and a short clocked transient then confirms the code, and its neighbour where the remaining offset exceeds a third of a step.
 
 | Offset at the filter input, 30 mismatch samples at tt | Result |
 |---|---|

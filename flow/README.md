@@ -14,7 +14,7 @@ The control logic (rtl/ctrl.sv) releases the filter's reset through a synchronis
 
 Run `make logic`. Yosys synthesises the RTL with the typical Liberty of sky130_fd_sc_hd (flow/logic.tcl) and writes build/logic/ctrl.spice, a subcircuit `ctrl` with the ports `clk reset rst strobe vdd vss` in that order. It takes about a second.
 
-The kit's Liberty and Verilog views order their ports unlike its SPICE subcircuits, and Yosys's write_spice connects each cell by the port order of the module it has read. The script therefore reads the mapped netlist back against rtl/sky130_fd_sc_hd_spice_order.v, which holds a blackbox for every cell in the SPICE port order with the power pins. tools/cell_blackboxes.py generates that file from the kit's .subckt lines, and `make logic` runs it first. VPWR and VPB are tied to vdd, VGND and VNB to vss.
+The kit's Liberty and Verilog views order their ports unlike its SPICE subcircuits, and Yosys's write_spice connects each cell by the port order of the module it has read. The script therefore reads the mapped netlist back against build/logic/sky130_fd_sc_hd_spice_order.v, which holds a blackbox for every cell in the SPICE port order with the power pins. `make logic` first runs tools/cell_blackboxes.py, which writes that file from the kit's .subckt lines, so it is build output and never committed. VPWR and VPB are tied to vdd, VGND and VNB to vss.
 
 | File under build/logic | Contents |
 |---|---|
@@ -75,4 +75,4 @@ The slacks come from flow/timing.tcl on 6_final.odb with 6_final.sdc and the flo
 
 ## Tests
 
-tests/test_gates.py synthesises the logic and checks every cell instance of the SPICE netlist, node by node, against the net that Yosys puts on the pin of that name in the kit's port order. A copy of the blackbox file with two ports of one used cell swapped must fail that check. tests/test_flow.py covers the bench's readers on good and garbled reports. Neither needs a finished flow.
+tests/test_gates.py synthesises the logic and checks every cell instance of the SPICE netlist, node by node, against the net that Yosys puts on the pin of that name in the kit's port order. The test generates its own blackbox file from the kit, checks that it has a module in the SPICE port order for every cell, and a copy of it with two ports of one used cell swapped must fail the node-by-node check. tests/test_flow.py covers the bench's readers on good and garbled reports. Neither needs a finished flow.
