@@ -107,7 +107,10 @@ ARRAY_TOP = row_top(ROWS)
 # ---------------------------------------------------------------------------
 # supply and clock lines in a band under the array, on met4
 
-BAND = ["vss", "vdd", "vcmi", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b",
+# Each clock family lies beside its own edges only, with the supplies between the
+# families and round vcmi. With ph1eb beside ph2, 30 fF of coupling lifted ph2 past
+# 50 mV on the phase-1 edge at ff_cold, and the strobe's lead on ph2 read 0.94 ns.
+BAND = ["ph1e", "ph1eb", "ph1", "ph1b", "vss", "vcmi", "vdd", "ph2", "ph2b",
         "ph2e", "ph2eb", "rst", "rstb"]
 BAND_TOP = -2.5
 BAND_PITCH = 1.2
@@ -126,7 +129,8 @@ BOOT_X = snap(1.0 + RING_T + RING_GAP)
 S1_Y = 0.0
 S7_Y = snap(ARRAY_TOP - BOOT_H)
 VSS_X, VDD_X = 19.4, 20.9
-CLOCKS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "rst", "rstb"]
+# the static rst pair keeps the two clock families apart, as in the band
+CLOCKS = ["ph1e", "ph1eb", "ph1", "ph1b", "rst", "rstb", "ph2", "ph2b", "ph2e", "ph2eb"]
 CLOCK_X = {net: snap(22.3 + 0.8 * k) for k, net in enumerate(CLOCKS)}
 # moving nets first, vcmi between them and the island
 BUSES = ["c1l", "c3r", "out", "vcmi", "c3l", "c1r", "sum"]
