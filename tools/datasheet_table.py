@@ -17,22 +17,22 @@ TYPICAL = "tt"
 
 # Netlist behind each bench's figures
 SOURCES = {
-    "response": "extracted core",
-    "model": "model and extracted core",
-    "response_cm": "extracted core",
-    "settling": "extracted core, gate-level logic",
-    "psrr": "extracted core",
-    "power": "extracted core",
+    "response": "extracted leaves",
+    "model": "model and extracted leaves",
+    "response_cm": "extracted leaves",
+    "settling": "extracted leaves, gate-level logic",
+    "psrr": "extracted leaves",
+    "power": "extracted leaves",
     "stability": "schematic parts",
-    "startup": "extracted core, gate-level logic",
+    "startup": "extracted leaves, gate-level logic",
     "noise": "schematic parts, estimate",
-    "trim": "extracted core",
+    "trim": "extracted leaves",
     "logic": "RTL and model (Icarus)",
     "flow": "routed logic (OpenSTA)",
     "headroom": "schematic parts",
     "switches": "schematic",
-    "clockgen": "schematic",
-    "bias": "schematic",
+    "clockgen": "extracted clock generator",
+    "bias": "extracted bias, schematic trim DAC",
     "trimdac": "schematic",
 }
 

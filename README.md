@@ -28,40 +28,43 @@ The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS in
 
 ## Results
 
-The whole-filter figures below come from the extracted core (Magic, capacitance only) inside the schematic of the rest of the filter: the clock generator, bias, switches and capacitor arrays, which are not drawn yet, and the control logic as synthesised on the kit's cells. The stability, headroom and noise rows and the block rows are judged on schematics, as the Netlist column says, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit 2deea64, in a fresh clone with an empty HOME on two cores (`taskset -c 0,1`, with other simulations on the other six), which ended SIGNOFF PASS for both configurations. The Sign-off time section below gives the run times on 8 and on two cores. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
+The whole-filter figures below come from the four drawn leaves (core, network, bias and clock generator), each extracted by Magic (capacitance only), and the control logic as synthesised on the kit's cells, without the wiring between the leaves. The stability, headroom and noise rows and the block rows are judged on schematics where the Netlist column says so, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit 0d07a1e, in a fresh clone with an empty HOME on 8 cores, which ended SIGNOFF PASS for all five configurations (ullsift, core, network, bias, clockgen). The Sign-off time section below gives its run time, which is over the budgets. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
 
 | Figure | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.028 | -3.027 | -3.028 | -3.029 | -3.026 |
-| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted core | -0.019 | -0.024 | -0.018 | -0.016 | -0.036 |
-| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0008 | 0.0182 | 0.0225 | 0.0372 | 0.0025 |
-| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 73.6 | 73.8 | 73.6 | 73.7 | 72.9 |
+| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted leaves | -3.025 | -3.024 | -3.025 | -3.025 | -3.022 |
+| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted leaves | -0.021 | -0.025 | -0.019 | -0.019 | -0.040 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted leaves, gate-level logic | 0.0017 | 0.0220 | 0.0425 | 0.0006 | 0.0024 |
+| Supply rejection at 250 kHz (dB) | at least 46 | extracted leaves | 73.5 | 73.2 | 72.1 | 72.4 | 72.3 |
 | Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 78.3 | 79.4 | 90.3 | 77.0 | 72.5 |
-| Differential loop phase margin (deg) | at least 60 | schematic parts | 78.5 | 79.6 | 90.8 | 76.7 | 73.2 |
-| Common-mode loop phase margin (deg) | at least 45 | schematic parts | 103.8 | 108.4 | 111.3 | 99.8 | 98.6 |
-| Replica loop phase margin (deg) | at least 60 | schematic parts | 78.2 | 79.7 | 81.5 | 77.1 | 77.3 |
-| Start-up to within 20 mV (us) | at most 5 | extracted core, gate-level logic | 0.22 | 0.42 | 2.12 | 0.62 | 0.12 |
-| Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted core, gate-level logic | +3.07 | +2.56 | +3.40 | +3.63 | +2.74 |
-| Strobe fall ahead of ph2 (ns) | at least 1 | gate-level logic, schematic clock generator | 3.62 | 4.81 | 4.39 | 2.91 | 3.58 |
-| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted core | 0.0004 | 0.0002 | -0.0001 | 0.0007 | 0.0002 |
-| Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 358 | 230 | 83 | 478 | 173 |
-| Trim correction drift over temperature (%) | at most 10 | schematic parts | 1.3 | 1.0 | 1.0 | 2.0 | 3.2 |
-| Trim span at the filter input (mV) | at least 30 | schematic parts | 32.4 | 33.5 | 33.1 | 31.6 | 32.3 |
+| Differential loop phase margin (deg) | at least 60 | schematic parts | 78.4 | 79.6 | 90.7 | 76.7 | 73.2 |
+| Common-mode loop phase margin (deg) | at least 45 | schematic parts | 104.0 | 108.5 | 111.6 | 100.0 | 98.7 |
+| Replica loop phase margin (deg) | at least 60 | schematic parts | 78.1 | 79.6 | 81.4 | 77.0 | 77.3 |
+| Start-up to within 20 mV (us) | at most 5 | extracted leaves, gate-level logic | 0.22 | 0.52 | 2.22 | 0.72 | 0.12 |
+| Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted leaves, gate-level logic | 3.13 | 2.50 | 1.45 | 3.65 | 2.51 |
+| Strobe fall ahead of ph2 (ns) | at least 1 | extracted leaves, gate-level logic | 4.67 | 6.19 | 5.96 | 3.75 | 4.62 |
+| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted leaves | -0.0028 | -0.0026 | -0.0034 | -0.0031 | -0.0041 |
+| Non-overlap time, least and most (ns) | 1.5 to 3.0 | extracted clock generator | 2.23 / 2.26 | 2.82 / 2.85 | 2.56 / 2.64 | 1.81 / 1.84 | 2.27 / 2.31 |
+| OTA input common mode vcmi (V) | 0.40 to 0.50 | extracted bias | 0.443 | 0.463 | 0.463 | 0.425 | 0.421 |
+| Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 362 | 234 | 88 | 474 | 169 |
+| Trim correction drift over temperature (%) | at most 10 | schematic parts | 1.3 | 1.1 | 1.1 | 2.0 | 3.3 |
+| Trim span at the filter input (mV) | at least 30 | schematic parts | 32.4 | 33.2 | 32.7 | 31.8 | 32.6 |
 
 | Figure | Limit | Netlist | Result | Where |
 |---|---|---|---|---|
-| Offset after trim | at most 0.5 mV | extracted core | 0.226 mV | tt, worst of 30 samples |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted core | 0.351 mV | tt, worst of 30 samples |
-| Supply rejection, mismatch | at least 46 dB | extracted core | 55.4 dB | tt, worst of 5 samples |
-| Power | at most 3 mW | extracted core | 2.54 mW | tt |
-| DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted core | -0.018 dB | ss_cold |
-| Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.109 LSB | tt, worst of 30 samples |
-| Input-referred noise (stretch) | at most 150 uV | schematic parts | 229.6 uV, unmet | tt, estimate |
+| Offset after trim | at most 0.5 mV | extracted leaves | 0.257 mV | tt, worst of 30 samples |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted leaves | 0.389 mV | tt, worst of 30 samples |
+| Supply rejection, mismatch | at least 46 dB | extracted leaves | 53.2 dB | tt, worst of 5 samples |
+| Power | at most 3 mW | extracted leaves | 2.58 mW | tt |
+| DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted leaves | -0.020 dB | ss_cold |
+| Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.172 LSB | tt, worst of 30 samples |
+| C1/C3 of the drawn arrays | -0.02 to 0.02 dB | extracted network | within 0.0004 dB | every corner, both sides |
+| Input-referred noise (stretch) | at most 150 uV | schematic parts | 229.5 uV, unmet | tt, estimate |
 | SFDR on the model (stretch) | at least 70 dB | model | 96.7 dB | tt |
 | Control logic bench failures, unknown outputs after reset | 0 | RTL and model | 0, 0 | Icarus |
 | Flow violations, slack at slow and fast with 5% derate | 0, at least 0 ns | routed logic | 0, 0.416 ns, 0.304 ns | OpenSTA |
 
-"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.7 mV of vcm at every corner, because the CMFB's replica drain is held at vcm and the replica is drawn with the second stage's finger width, so that what is left is the CMFB's own clocked part, +2.5 to +4.9 mV (doc/common_mode.md). The worst settling update, 0.0372% at ff_cold, ends at -59 mV, so 22 uV reads as that share. The worst mismatch sample rejects the supply ripple by 55.4 dB, above the 46 dB limit but below the 56 dB design target. The noise estimate is out of reach of the stretch limit within the 3 mW power limit (doc/noise.md).
+"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.7 mV of vcm at every corner, because the CMFB's replica drain is held at vcm and the replica is drawn with the second stage's finger width, so that what is left is the CMFB's own clocked part (doc/common_mode.md). That figure carries about 3 mV of numerical error at ss_cold (doc/signoff_time.md, Numerical accuracy). The worst settling update, 0.0425% at ss_cold, ends at +39 mV, so 17 uV reads as that share. The worst mismatch sample rejects the supply ripple by 53.2 dB, above the 46 dB limit but below the 56 dB design target. The mismatch samples are other draws than in earlier runs, because the network's subcircuit changed which device takes which draw (doc/failures.md). The noise estimate is out of reach of the stretch limit within the 3 mW power limit (doc/noise.md).
 
 The block benches and the headroom, settling and startup benches were run at seven crossings of process, supply, temperature and passives by `make crossings` on the circuit of commit 2deea64, with the extracted core, and every row held (doc/crossings.md). The output common mode stays 1.3 to 3.6 mV above vcm there, within its 5 mV design target (doc/common_mode.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on the circuit of commit 2deea64). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
 
@@ -84,12 +87,48 @@ signoff/core.toml signs the core off (SIGNOFF PASS in the run above): KLayout's 
 
 | Figure (worst over the five corners) | Schematic core | Extracted core |
 |---|---|---|
-| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted core | -3.028 | -3.027 | -3.028 | -3.029 | -3.026 |
-| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted core | 0.0008 | 0.0182 | 0.0225 | 0.0372 | 0.0025 |
-| Supply rejection at 250 kHz (dB) | at least 46 | extracted core | 73.6 | 73.8 | 73.6 | 73.7 | 72.9 |
-| Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 78.3 | 79.4 | 90.3 | 77.0 | 72.5 |
+| Gain at 500 kHz relative to DC (dB) | -3.028 | -3.028 |
+| Settling error 40 ns into phase 2 (%) | 0.0034 | 0.0498 |
+| Supply rejection at 250 kHz (dB) | 83.6 | 74.8 |
+| Differential loop phase margin, core alone (deg) | 66.4 | 66.1 |
 
-The schematic column comes from the same benches run with the core's schematic, on a copy of commit fd39fd7 whose configurations drop the core's layout key (scratch runs of `signoff sim` at each corner, and of signoff/core.toml). The settling figure rises on the extracted core in one update only, whose final value lies 40 mV from zero, so that its absolute error of 20 uV counts 0.050%. The supply rejection falls because the layout couples the supply a little more strongly to one summing node and one first-stage node than to their partners (doc/failures.md). The headroom bench keeps the schematic leaves ota, cmfb and trimdac because its VDS and VDSAT probes name schematic devices. The rest of the filter (clock generator, bias, switches, capacitor arrays) is not drawn yet.
+The schematic column comes from the same benches run with the core's schematic, on a copy of commit fd39fd7 whose configurations drop the core's layout key (scratch runs of `signoff sim` at each corner, and of signoff/core.toml). The settling figure rises on the extracted core in one update only, whose final value lies 40 mV from zero, so that its absolute error of 20 uV counts 0.050%. The supply rejection falls because the layout couples the supply a little more strongly to one summing node and one first-stage node than to their partners (doc/failures.md). These are the first drawn core's figures (commit fd39fd7), before the core was sized for noise. The headroom bench keeps the schematic leaves ota, cmfb and trimdac because its VDS and VDSAT probes name schematic devices.
+
+### Leaves outside the core
+
+The switched-capacitor network, the bias and the clock generator are drawn as leaves of their own (layout/network.py, layout/bias.py, layout/clockgen.py), and `make layout` writes each to build/layout/NAME.gds. Each has a configuration of its own, signoff/NAME.toml, which includes its copy of the locked corners and holds one row of the project's own on the leaf alone. The whole filter's configuration gives each leaf its layout, so every whole-filter bench simulates all four leaves extracted.
+
+| Leaf | Size (um) | Area (um²) | Own row, on the extracted leaf |
+|---|---|---|---|
+| core | 153.4 x 229.7 | 35,242 | stability_dm, differential phase margin of the core alone in its phase networks |
+| network | 232.3 x 128.0 | 29,741 | array_gain, C1/C3 of each side within 0.02 dB, from the charge a phase-2 transfer moves onto the summing node |
+| bias | 128.2 x 143.6 | 18,405 | vcmi_level, 0.40 to 0.50 V with the switched-capacitor load (benches/bias_leaf.sp) |
+| clockgen | 80.8 x 65.8 | 5,318 | nonoverlap_min, at least 1.5 ns |
+
+![Network layout](doc/network_layout.png)
+
+- The network's 38 units of C1, C2 and C3 sit in one array of 7 rows by 11 columns of 0.25 pF cap_mim_m3_1 units. The outer ring and the centre column are dummies with their plates tied together. The left half mirrors the right with p and n exchanged and the lower rows are the upper rows turned by 180 degrees, so all six capacitors have their centroids at the array's centre. p nets leave to the left and n nets to the right on met2 tracks in the channels between the rows, ordered as moving nets, vcmi, then the summing node, with an empty slot between the groups, because an early version coupled the moving nets onto the summing node and read +0.26 dB of gain on C1/C3. The switches of each side sit in a block beside the array, each in its own guard ring, the n block the mirror of the p block. The internal plate nets are labelled, so the extracted netlist keeps the names by which the characteriser finds the arrays.
+- Magic counts the met4 over met3 overlap of each MIM unit's top-plate strap across the whole plate, about 11 fF a unit, so the extracted C1, C2 and C3 read about 4.4% high. Every unit carries the same amount, so the ratios that set the gain and the pole do not move.
+- The bias places its pgate mirrors interdigitated in two arrays, the trim replica pair ABBA in one diffusion, and the idac mirror and the subtracting pairs common-centroid, each row in its own tap ring. The 44 um vcmi capacitor sits over the sink devices.
+- The clock generator places each delay beside the NOR input that it drives and each NOR beside the lead delay and driver that it drives, because the wiring on those nets adds straight to the non-overlap time. Drawn with w = 8 um for the gap delay's MOS capacitor, the non-overlap time reached 3.07 ns at ss_hot, over the 3.0 ns limit, so the capacitor is 7 um wide (doc/failures.md).
+- The whole-filter rows hold with every leaf extracted. The table gives what moved against the sign-off run on commit 2deea64, where the network, the bias and the clock generator were schematics with estimated wire loads, and why.
+
+| Figure | Schematic leaves (2deea64) | Extracted leaves (0d07a1e) | Why |
+|---|---|---|---|
+| Gain at 500 kHz relative to DC | -3.026 to -3.029 dB | -3.022 to -3.025 dB | wiring at the summing nodes and outputs; the arrays' own ratio holds within 0.0004 dB |
+| DC gain | -0.016 to -0.036 dB | -0.019 to -0.040 dB | the same |
+| Model gain less transistor gain | -0.0001 to 0.0007 dB | -0.0026 to -0.0041 dB | the model takes the unit counts, and the transistors see the network's wiring as well |
+| Non-overlap time | 1.75 to 2.74 ns | 1.81 to 2.85 ns | 0.3 ns more from the drawn clock generator's wiring, 0.2 ns less from the narrower gap capacitor (doc/failures.md) |
+| Strobe lead on ph2 | 2.91 to 4.81 ns | 3.75 to 6.19 ns | ph2 leaves ground later on the wired clock lines |
+| Early-phase lead, least | 0.46 ns | 0.71 ns | the same |
+| vcmi | 0.426 to 0.470 V | 0.421 to 0.463 V | the bias's wide devices are drawn as 4 um fingers, which the kit's models bin apart from one wide device |
+| Start-up at ss_cold | 2.12 us | 2.22 us | one update more, from the bias's and the clocks' wiring |
+| Power at tt | 2.54 mW | 2.58 mW | the clock lines' wiring |
+| Settling error, worst | 0.0372% (ff_cold) | 0.0425% (ss_cold) | both are updates that end within 60 mV of zero, where a few microvolts of numerical error count (doc/signoff_time.md) |
+| Offset after trim, drift | 0.226 mV, 0.351 mV | 0.257 mV, 0.389 mV | other mismatch draws |
+| Supply rejection, mismatch | 55.4 dB | 53.2 dB | other mismatch draws |
+
+- The planted fault network_c2_unit_crossed (signoff/network.toml) taps one C2 unit of the p side to the n side's plates, and LVS catches it. c3_unit_missing now removes the fourth C3 unit of each side in the network's schematic and draws it as a dummy in its layout script, so LVS still matches, the extracted array lacks the unit, and the DC gain rises by 2.5 dB.
 
 ## Model
 
@@ -134,8 +173,8 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, bias, clockgen, bootsw, bootsw_est, tgate |
-| layout/ | the core's layout scripts for klayout.db: kit.py with the kit's layers and device primitives, one file a block (ota.py, bootsw.py, cmfb.py, trimdac.py) and core.py, which assembles the core |
+| spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, network, bias, clockgen, bootsw, bootsw_est, tgate |
+| layout/ | the layout scripts for klayout.db, one file a block: kit.py with the kit's layers and device primitives, ota.py, bootsw.py, cmfb.py, trimdac.py and core.py, which assembles the core, and the leaves network.py, bias.py and clockgen.py |
 | model/ | ullsift.sv, the real-number SystemVerilog model of the filter and its testbench, the characteriser, the model runs and the model bench |
 | rtl/ | ctrl.sv, the control logic, its self-checking testbench and reset test |
 | logic/ | the logic bench, which runs the two Icarus testbenches |
@@ -143,7 +182,7 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | benches/ | ngspice decks, one a bench, and the crossings' configuration |
 | measure/ | post-processing of the transient benches (held samples, DFT, settling) |
 | trim/ | the production trim procedure, also run as the trim bench |
-| signoff/ | the sign-off configurations of the whole filter and of the core, their locked limits and the list of open items (signoff/pending) |
+| signoff/ | the sign-off configurations of the whole filter and of each drawn leaf, their locked limits and the list of open items (signoff/pending) |
 | tests/ | pytest tests of the measurements, the trim procedure and the model, and in tests/cases/ their inputs and the planted patches |
 | tools/ | the scripts behind `make crossings`, `make trim-range`, `make model-spectra`, `make model-trim`, `make noise-check` and `make layout-png`, the generator of the kit's SPICE-order blackboxes (written to build/logic by `make logic`), and the datasheet's curves and table |
 | doc/ | design review table, design failures, the long runs' records and the layout picture |
@@ -160,7 +199,7 @@ Run the tests:
 
     make test
 
-`make layout` draws the core into build/layout/core.gds, and every target that simulates builds it first, because the whole-filter benches run its extracted netlist. `make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. The core (OTA, CMFB and trim DAC) has its own sign-off, `signoff run signoff/core.toml`: DRC, LVS, extraction, and a stability bench that runs the extracted core alone in its phase-1 and phase-2 networks. CI (`.ci/run`) installs the Python packages, draws the layout, synthesises the control logic and runs its flow (`make all`), runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any. The datasheet's curves and table are made from a sign-off run's records by `python3 tools/datasheet_plots.py build/signoff/ullsift/spec` (which needs matplotlib) and `python3 tools/datasheet_table.py build/signoff/ullsift/spec/values.csv --run NAME`.
+`make layout` draws the four leaves (core, network, bias, clockgen) into build/layout/NAME.gds, and every target that simulates builds them first, because the whole-filter benches run their extracted netlists. `make signoff` runs the whole filter's sign-off, and `make sim BENCH=settling CORNER=ss_hot` runs one bench at one corner. Each leaf has its own sign-off, `signoff run signoff/NAME.toml`: DRC, LVS, extraction and one bench on the extracted leaf alone (for the core, a stability bench that runs it in its phase-1 and phase-2 networks). CI (`.ci/run`) installs the Python packages, draws the layout, synthesises the control logic and runs its flow (`make all`), runs the tests and then `signoff run` on every configuration in signoff/, and fails on SIGNOFF FAIL or ERROR in any. The datasheet's curves and table are made from a sign-off run's records by `python3 tools/datasheet_plots.py build/signoff/ullsift/spec` (which needs matplotlib) and `python3 tools/datasheet_table.py build/signoff/ullsift/spec/values.csv --run NAME`.
 
 Four longer runs are kept out of CI and their results are recorded in doc/:
 
@@ -174,29 +213,30 @@ Four longer runs are kept out of CI and their results are recorded in doc/:
 
 ## Sign-off time
 
-The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-minutes, 25 minutes on 8 cores and 75 minutes on two cores (`taskset -c 0,1`, since signoff sizes its pool from the CPU affinity). CI prints the minutes of each bench of each configuration (tools/run_minutes.py) and its own wall and CPU time. The table gives the minutes of the two-core runs on commits 57b46a2 and 2deea64, each the sum of the bench's single-threaded runs.
+The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-minutes, 25 minutes on 8 cores and 75 minutes on two cores (`taskset -c 0,1`, since signoff sizes its pool from the CPU affinity). CI prints the minutes of each bench of each configuration (tools/run_minutes.py) and its own wall and CPU time. The sign-off is over all three budgets now that every leaf is extracted, and signoff/pending says so.
 
-| Bench | Runs | Minutes on 57b46a2 | Minutes on 2deea64 |
+| Bench | Runs | Minutes on 57b46a2, two cores | Minutes on 0d07a1e, 8 cores |
 |---|---|---|---|
-| trim | 30 | 38.8 | 43.0 |
-| psrr | 10 | 20.6 | 20.2 |
-| model | 5 | 18.7 | 20.9 |
-| startup | 5 | 16.7 | 18.2 |
-| settling | 5 | 15.6 | 16.4 |
-| response | 5 | 11.1 | 11.9 |
-| response_cm | 2 | 3.9 | 4.5 |
-| stability, trimdac, bias, clockgen, power, headroom, switches, noise, logic, flow | 64 | 8.9 | 10.2 |
-| faults c3_unit_missing, pair_bulk_on_tail, strobe_ungated | 7 | 2.5 | 2.9 |
-| core: stability | 5 | 1.3 | 1.7 |
+| trim | 30 | 38.8 | 50.5 |
+| settling | 5 | 15.6 | 40.8 |
+| psrr | 10 | 20.6 | 38.6 |
+| startup | 5 | 16.7 | 28.6 |
+| model | 5 | 18.7 | 21.7 |
+| response | 5 | 11.1 | 19.9 |
+| response_cm | 2 | 3.9 | 4.9 |
+| stability, trimdac, bias, clockgen, power, headroom, switches, noise, logic, flow | 64 | 8.9 | 20.4 |
+| faults c3_unit_missing, pair_bulk_on_tail, strobe_ungated | 7 | 2.5 | 3.1 |
 
 | Run of `.ci/run` in a clean clone | Wall time | CPU time |
 |---|---|---|
 | commit 57b46a2, 8 cores, idle machine | 22.5 minutes | 147.3 minutes |
 | commit 57b46a2, two cores, other simulations on the other six | 70.8 minutes | 139.2 minutes |
-| commit 2deea64, two cores, up to six other simulations on the other six cores in its first 30 minutes | 77.0 minutes | 151.4 minutes |
+| commit 2deea64 (the OTA sized for noise), two cores, up to six other simulations on the other six cores in its first 30 minutes | 77.0 minutes | 151.4 minutes |
 | commit 99c7da8 (the circuit of 2deea64), 8 cores, idle machine | 26.6 minutes | 174.0 minutes |
+| commit ac5249f (every leaf extracted; strobe_lead failed), 8 cores, idle machine | 38.3 minutes | 242.5 minutes |
+| commit 0d07a1e (every leaf extracted), 8 cores, idle machine | 35.5 minutes | 236.7 minutes |
 
-The circuit sized for noise misses every sign-off budget. The two-core run on commit 2deea64 takes 2.0 minutes and 11.4 CPU-minutes too many, with other simulations on the other cores for its first half hour, and the 8-core run on an idle machine 1.6 minutes and 34.0 CPU-minutes too many. Against the runs of the first drawn core (70.8 minutes on two cores, 23.8 minutes and 151.8 CPU-minutes on 8 cores on commit a037109), the benches take 8% to 12% longer, most of it in the trim, model, settling and startup transients of the extracted core, whose OTA now has more devices and capacitance. The sign-off must be cut back within its budgets before more blocks are drawn, and which records can be shortened without moving a figure has not been measured yet. On 8 cores the runs need more CPU time than on two, 147.3 CPU-minutes on commit 57b46a2 and 151.8 on commit a037109, over the 140 of the budget. doc/signoff_time.md records what was shortened to get there, each change's figures before and after, and the trials that moved a figure and were not kept.
+The trim bench now measures a neighbour code only where it could read less, and the trim session and the response deck run at trtol=10, which reads the same figures as trtol=1 there. A looser tolerance everywhere was tried and not kept, because the settling, start-up and supply-rejection figures moved with it. With the leaves extracted, a Newton iteration of the whole filter costs 1.8 times what it did with the schematic leaves, and most of that is the leaves' wiring capacitors, whatever their size: the 1,010 below 0.1 fF, 0.5% of the wiring, cost 30% of a whole-filter transient. doc/signoff_time.md records each change, the trials, the figures at trtol=1 and that trace. The two-core run was not repeated on commits ac5249f or 0d07a1e.
 
 ## Trim procedure
 

@@ -147,3 +147,12 @@ Two attempts lowered the second-stage PMOS's gm to cut its share of the noise (d
 
 ## Replica gap on the extracted core
 On the extracted core the replica gap (vctl - vbref) differs from the schematic's: +6.7 mV against -0.9 mV at ff_hot with attempt 5's core, and -6.6 mV at the cold corners against -0.9 to -3.0 mV on the first core with the replica amplifier (doc/common_mode.md). The drawn second stage is eight fingers of 15 um and its replica two fingers of 5 um, and the kit's models are binned by finger width, so the 1/12 ratio does not hold on the extracted netlist. With each device of the kept design's schematic split into its drawn fingers, the gap moves by +2.7 mV at ff_hot and -5.2 mV at ss_cold (cm_rst, scratch runs), and with the replica as one 15 um finger of each type it falls to 0.03 mV at ff_hot and 0.003 mV at ss_cold. The replica is now drawn that way, at 1/8 of the second stage (xm6r and xm7r of 15 um), which costs 20 uA.
+
+## Non-overlap time of the drawn clock generator
+Extracted, the clock generator's non-overlap time rose by about 0.3 ns at every corner and reached 3.07 ns at ss_hot, over the 3.0 ns of the nonoverlap_max row. Taking the extracted capacitance off one net at a time at ss_hot gave 0.24 ns from the two gap-delay nodes (about 8.5 fF each), 0.15 ns from f1 and f2 and 0.12 ns from n1 and n2. Moving the blocks to shorten those nets took it from 3.40 to 3.07 ns, and the rest is coupling at the gates themselves. The gap delay's MOS capacitor is now 7 um wide in place of 8 um, which gives 1.81 ns at ff_cold and 2.85 ns at ss_hot on the extracted leaf (`signoff sim signoff/clockgen.toml clockgen` at the five corners), inside the 1.5 to 3.0 ns window with 0.3 and 0.15 ns to spare.
+
+## Mismatch draws move with the netlist
+Moving the switches and arrays into the network subcircuit changed which device takes which draw for the same seeds, so the 30 trim samples and the 5 supply-rejection samples are new draws. With the network as a schematic subcircuit, sample 1 of the trim bench read -0.078 mV after trim and sample 2 +0.064 mV, where the same bench on the old hierarchy read +0.188 and +0.159 mV (`signoff sim ... trim --samples 2` at tt, both at trtol=10). A mismatch figure compared across a change of the netlist's hierarchy compares two different sets of parts.
+
+## Clock coupling in the network's band
+With the network drawn, the strobe_lead row failed at ff_cold with 0.944 ns (at least 1 ns) in the first sign-off run with every leaf extracted (`.ci/run` on commit ac5249f). The row reads ph2 leaving ground at 50 mV, and ph2 crossed it about 2 ns early on the phase-1 edge: in the met4 band under the array ph1eb ran beside ph2 for the full width of the leaf, 30 fF of coupling, and ph1eb rises as phase 1 ends. Both clock families and rst now run in their own groups in the band and in the vertical lines, with vss, vcmi and vdd between the families in the band and the static rst pair between them in the vertical lines, so that no clock lies beside a line that moves while it must hold. The ph1eb to ph2 coupling fell to 0.4 fF, and at ff_cold the lead reads 3.75 ns and the settling error 0.0006% (`signoff sim ... settling --corner ff_cold` on commit 0d07a1e).

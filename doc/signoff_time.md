@@ -28,6 +28,8 @@ The minutes on f531d9b are those of its two-core run as Ullsift architecture rec
 | commit 57b46a2, two cores (`taskset -c 0,1`), other simulations on the other six cores | 70.8 minutes | 139.2 minutes |
 | commit 2deea64, two cores (`taskset -c 0,1`), up to six other simulations on the other six cores in its first 30 minutes | 77.0 minutes | 151.4 minutes |
 | commit 99c7da8 (the circuit of 2deea64), 8 cores, idle machine | 26.6 minutes | 174.0 minutes |
+| commit ac5249f (every leaf extracted; the strobe_lead row failed), 8 cores, idle machine | 38.3 minutes | 242.5 minutes |
+| commit 0d07a1e (every leaf extracted), 8 cores, idle machine | 35.5 minutes | 236.7 minutes |
 
 The CPU time is the user and system time of .ci/run and every process under it, as bash's `times` and GNU time report it. The two-core run is within its budgets of 75 minutes and 140 CPU-minutes, and the 8-core run within its 25 minutes. On 8 cores, where eight single-threaded simulations share the machine's caches and memory, the same runs took 147.3 CPU-minutes, over the 140 of the budget. The longest single run is the model bench at ff_cold, 5.5 minutes on the loaded 8-core run. The replica loop added to the stability bench on commit c01522e raises that bench from 2.2 to 3.1 minutes, in a clean-clone run on four cores beside two other simulations that took 41.7 minutes and 153.9 CPU-minutes. On commit a037109 the 8-core run on an idle machine took 23.8 minutes and 151.8 CPU-minutes. The two-core run was not repeated on either commit. Commit 2deea64 sizes the OTA for noise and redraws the core. Its two-core run took 77.0 minutes and 151.4 CPU-minutes, over the budgets of 75 minutes and 140 CPU-minutes, while `make crossings`, `make trim-range` and the seeded-noise check ran on the other cores for its first half hour. Its benches took 148.4 minutes in sum against 136.8 on commit 57b46a2, most of it in the trim (43.0 against 38.8), model (20.9 against 18.7) and startup (18.2 against 16.7) benches. The 8-core run of the same circuit on an idle machine (commit 99c7da8) took 26.6 minutes and 174.0 CPU-minutes, against 23.8 minutes and 151.8 CPU-minutes on commit a037109, so the larger extracted OTA costs time on its own, and the sign-off misses all three budgets. No record has been shortened for it yet. The extracted core has 534 devices and 1,364 capacitors against 516 and 1,356 on commit a037109, and the response and settling transients at tt keep the same number of time points (12,982 and 23,175 against 12,927 and 23,167), so the extra time lies in the work per time point, in Newton iterations or rejected steps, which were not counted.
 
@@ -44,9 +46,28 @@ The CPU time is the user and system time of .ci/run and every process under it, 
 | Truncation tolerance trtol=10 in the trim session | trim | 12 readings of samples 1 and 2, tt | within 0.020 mV of trtol=1, as at the default (Numerical accuracy, below) | 19% fewer iterations in a confirming transient |
 | trtol=10 in the response deck | response, response_cm, model | tt -0.0191 / -3.0282 dB | tt -0.0188 / -3.0283 dB, within 0.0004 dB of trtol=1 at tt and ff_cold | 16% fewer iterations (61,794 in place of 73,535 at tt) |
 
-The figures before are single-corner runs of `signoff sim` with the benches of commit f531d9b, and after are runs of the changed benches (trim: 30 samples of each version, on commits f964755 and d7ca154). The trim session read the same offsets as separate runs of each deck on two samples, and its 30 samples reproduce the least and worst trimmed offset (0.0006 and 0.230 mV) and drift (0.0532 and 0.4628 mV) of the sign-off run on commit e75b446. The start-up records of 8 us at ss_cold and ff_cold were cut at 7 us and read again with the same result before the bench was changed.
+The last three rows were read with single-corner runs of `signoff sim` on the circuit of commit e3ec902 (the tolerance trials below). For the others, the figures before are single-corner runs of `signoff sim` with the benches of commit f531d9b, and after are runs of the changed benches (trim: 30 samples of each version, on commits f964755 and d7ca154). The trim session read the same offsets as separate runs of each deck on two samples, and its 30 samples reproduce the least and worst trimmed offset (0.0006 and 0.230 mV) and drift (0.0532 and 0.4628 mV) of the sign-off run on commit e75b446. The start-up records of 8 us at ss_cold and ff_cold were cut at 7 us and read again with the same result before the bench was changed.
 
 The supply-rejection figure of a corner is read from an output ripple of about 2 uV, near what ngspice resolves, and it moves by up to 1 dB with the window and the step (below). The mismatch sample that binds the row moved by 0.15 dB. Against the sign-off run on commit e75b446, the whole-filter figures of the run on commit 57b46a2 moved as follows, and every other figure is the same to its printed digits: supply rejection 75.5, 75.6, 75.5, 76.5, 74.8 dB to 75.6, 75.4, 74.4, 76.0, 74.8 dB (tt, ss_hot, ss_cold, ff_cold, ff_hot), worst mismatch sample 53.71 to 53.56 dB, worst drift 0.463 to 0.420 mV, model agreement within 0.0003 to within 0.0002 dB, DC gain and gain at 500 kHz by 0.0001 dB at most.
+
+## The extracted leaves
+
+With the network, the bias and the clock generator drawn and extracted, the whole filter's transients cost far more per Newton iteration. The first clean-clone run of `.ci/run` with every leaf extracted (commit ac5249f, 8 cores, idle machine) took 38.3 minutes and 242.5 CPU-minutes, with the benches' runs summing to 233.8 minutes: trim 49.9, psrr 39.9, settling 35.8, startup 33.0, model 23.0, response 17.9. The run on commit 0d07a1e, which mends the clock coupling that failed strobe_lead there, took 35.5 minutes and 236.7 CPU-minutes (trim 50.5, settling 40.8, psrr 38.6, startup 28.6, model 21.7, response 19.9). Against the 8-core run on commit 99c7da8 the psrr, settling and startup benches took 56 to 85% longer, although the trim session and the response deck now run at trtol=10 and the trim bench measures fewer neighbours.
+
+The cost was traced in the response deck at tt, shortened to 3 us, with each leaf taken back to its schematic in turn (ngspice's rusage, load time over transient iterations):
+
+| Netlist | Load time per iteration |
+|---|---|
+| every leaf extracted | 2.84 ms |
+| bias as schematic | 1.93 ms |
+| clock generator as schematic | 2.22 ms |
+| network as schematic | 2.40 ms |
+| bias, clock generator and network as schematics | 1.55 ms |
+| every leaf extracted, the bias's 499 wiring capacitors left out | 2.09 ms |
+| every leaf extracted, every wiring capacitor left out | 1.61 ms |
+| every leaf extracted, the 1,010 wiring capacitors below 0.1 fF left out | 1.82 ms |
+
+The extra devices of the drawn leaves (fingers that the schematics hold as one device) cost little. The wiring capacitors cost most, and the small ones as much as the large: the 1,010 capacitors below 0.1 fF hold 38 fF of the 7.5 pF of wiring in the four leaves, yet leaving them out shortened the 3 us run from 78.4 to 54.9 s. The sign-off has not been changed for this yet. The tool's pex check allows a netlist of the project's own (`extracted`), which must match the schematic and hold at least half of Magic's capacitance, so one way is a netlist of Magic's extraction with the couplings below a threshold left out, once each whole-filter figure is shown not to move at its worst corner with them gone. The supply-rejection figure needs the most care there, because it rests on asymmetries of a fraction of a femtofarad between the two summing nodes (doc/failures.md).
 
 ## Numerical accuracy of the records
 
