@@ -165,9 +165,9 @@ def write(config_path, config, results, run_line, changed):
         "The locked corners pair slow transistors with high passives and fast ones with low. "
         "Here each block bench and the whole filter's settling and startup benches run once at the crossings, where supply, "
         "temperature and passives are set against those pairs, and at both process skews. "
-        "Every run uses the netlists and the limits of the sign-off rows: the extracted core, and the schematics of the other blocks.",
+        "Every run uses the netlists and the limits of the sign-off rows: the extracted leaves (core, network, bias and clock generator), and the schematics of the other blocks.",
         "",
-        "The target runs two benches at a time and takes about 20 minutes. "
+        "The target runs two benches at a time and takes about 45 minutes. "
         "It ends with an error when a bench could not run, or when a source file changed during the run. "
         "A missed row is shown here and does not stop it.",
         "",

@@ -66,7 +66,7 @@ The whole-filter figures below come from the four drawn leaves (core, network, b
 
 "Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.7 mV of vcm at every corner, because the CMFB's replica drain is held at vcm and the replica is drawn with the second stage's finger width, so that what is left is the CMFB's own clocked part (doc/common_mode.md). That figure carries about 3 mV of numerical error at ss_cold (doc/signoff_time.md, Numerical accuracy). The worst settling update, 0.0425% at ss_cold, ends at +39 mV, so 17 uV reads as that share. The worst mismatch sample rejects the supply ripple by 53.2 dB, above the 46 dB limit but below the 56 dB design target. The mismatch samples are other draws than in earlier runs, because the network's subcircuit changed which device takes which draw (doc/failures.md). The noise estimate is out of reach of the stretch limit within the 3 mW power limit (doc/noise.md).
 
-The block benches and the headroom, settling and startup benches were run at seven crossings of process, supply, temperature and passives by `make crossings` on the circuit of commit 2deea64, with the extracted core, and every row held (doc/crossings.md). The output common mode stays 1.3 to 3.6 mV above vcm there, within its 5 mV design target (doc/common_mode.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on the circuit of commit 2deea64). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
+The block benches and the stability, headroom, settling and startup benches were run at seven crossings of process, supply, temperature and passives by `make crossings` on commit 0d07a1e, with every leaf extracted, and every row held (doc/crossings.md). The non-overlap time stays within 2.04 to 2.83 ns there, and the output common mode 0.6 to 3.6 mV above vcm, within its 5 mV design target (doc/common_mode.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on the circuit of commit 2deea64, whose core and trim DAC are unchanged since). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
 
 ## Layout
 
@@ -205,7 +205,7 @@ Four longer runs are kept out of CI and their results are recorded in doc/:
 
 | Target | What it runs | Record |
 |---|---|---|
-| `make crossings` | the block benches and the headroom, settling and startup benches at seven crossings of process, supply, temperature and passives (about 35 minutes on the circuit of commit 2deea64, beside other runs) | doc/crossings.md, generated |
+| `make crossings` | the block benches and the stability, headroom, settling and startup benches at seven crossings of process, supply, temperature and passives (43 minutes on commit 0d07a1e, beside other runs) | doc/crossings.md, generated |
 | `make trim-range` | the trim procedure on two copies with a planted offset at the OTA input that needs codes near 4 and 59 | doc/trim_range.md |
 | `make model-spectra` | the model bench at each corner, then a 4096-sample spectrum of the model at 1.6 Vpp with its largest spurs | doc/model_spectra.md, generated |
 | `make model-trim` | the model bench on 30 mismatch samples at tt, then the trim procedure on the model for 1000 offsets drawn from their spread | doc/model_trim.md, generated |

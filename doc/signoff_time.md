@@ -69,6 +69,18 @@ The cost was traced in the response deck at tt, shortened to 3 us, with each lea
 
 The extra devices of the drawn leaves (fingers that the schematics hold as one device) cost little. The wiring capacitors cost most, and the small ones as much as the large: the 1,010 capacitors below 0.1 fF hold 38 fF of the 7.5 pF of wiring in the four leaves, yet leaving them out shortened the 3 us run from 78.4 to 54.9 s. The sign-off has not been changed for this yet. The tool's pex check allows a netlist of the project's own (`extracted`), which must match the schematic and hold at least half of Magic's capacitance, so one way is a netlist of Magic's extraction with the couplings below a threshold left out, once each whole-filter figure is shown not to move at its worst corner with them gone. The supply-rejection figure needs the most care there, because it rests on asymmetries of a fraction of a femtofarad between the two summing nodes (doc/failures.md).
 
+A first check of that way was run on the circuit of commit 0d07a1e: `signoff extract` wrote the four leaves' netlists, the 1,014 capacitors below 0.1 fF (37.7 of 7,541 fF) were left out, and the whole filter's configuration named the results under `extracted`, in a scratch copy. Against the sign-off run on commit 0d07a1e:
+
+| Figure | Magic's netlists | Capacitors below 0.1 fF left out |
+|---|---|---|
+| supply rejection, tt | 73.51 dB | 73.60 dB |
+| supply rejection, mismatch samples 1 to 5 at tt | 79.4, 61.9, 61.1, 72.0, 53.2 dB | 72.3, 66.5, 61.9, 68.8, 52.6 dB |
+| settling error, ss_cold (the worst corner) | 0.0425% | 0.0428% |
+| strobe lead, ss_cold | 5.96 ns | 5.95 ns |
+| start-up time and common-mode error, ss_cold | 2.219 us, +1.45 mV | 2.218 us, +1.40 mV |
+
+The binding mismatch sample moved by 0.6 dB and the samples above 60 dB by up to 7 dB, which is the size of their numerical spread (the tolerance trials above moved one of them from 59 to 78 dB), and the other figures did not move beyond their last digits. The sign-off does not use these netlists yet: every other whole-filter figure still has to be read at its worst corner with them, and the netlists have to be built by `make` from the layouts in CI.
+
 ## Numerical accuracy of the records
 
 The trials of a looser truncation tolerance were read against the same benches at trtol=1, the tightest setting, one bench at its worst corner on commit e3ec902 (the circuit of 2deea64). The table gives the figure at each setting.
