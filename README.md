@@ -235,6 +235,7 @@ The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-mi
 | commit 99c7da8 (the circuit of 2deea64), 8 cores, idle machine | 26.6 minutes | 174.0 minutes |
 | commit ac5249f (every leaf extracted; strobe_lead failed), 8 cores, idle machine | 38.3 minutes | 242.5 minutes |
 | commit 0d07a1e (every leaf extracted), 8 cores, idle machine | 35.5 minutes | 236.7 minutes |
+| commit 4f251e3 (the circuit of 0d07a1e), 8 cores, idle machine | 31.8 minutes | 207.0 minutes |
 
 The trim bench now measures a neighbour code only where it could read less, and the trim session and the response deck run at trtol=10, which reads the same figures as trtol=1 there. A looser tolerance everywhere was tried and not kept, because the settling, start-up and supply-rejection figures moved with it. With the leaves extracted, a Newton iteration of the whole filter costs 1.8 times what it did with the schematic leaves, and most of that is the leaves' wiring capacitors, whatever their size: the 1,010 below 0.1 fF, 0.5% of the wiring, cost 30% of a whole-filter transient. doc/signoff_time.md records each change, the trials, the figures at trtol=1 and that trace. The two-core run was not repeated on commits ac5249f or 0d07a1e.
 

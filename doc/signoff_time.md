@@ -30,6 +30,7 @@ The minutes on f531d9b are those of its two-core run as Ullsift architecture rec
 | commit 99c7da8 (the circuit of 2deea64), 8 cores, idle machine | 26.6 minutes | 174.0 minutes |
 | commit ac5249f (every leaf extracted; the strobe_lead row failed), 8 cores, idle machine | 38.3 minutes | 242.5 minutes |
 | commit 0d07a1e (every leaf extracted), 8 cores, idle machine | 35.5 minutes | 236.7 minutes |
+| commit 4f251e3 (the circuit of 0d07a1e), 8 cores, idle machine | 31.8 minutes | 207.0 minutes |
 
 The CPU time is the user and system time of .ci/run and every process under it, as bash's `times` and GNU time report it. The two-core run is within its budgets of 75 minutes and 140 CPU-minutes, and the 8-core run within its 25 minutes. On 8 cores, where eight single-threaded simulations share the machine's caches and memory, the same runs took 147.3 CPU-minutes, over the 140 of the budget. The longest single run is the model bench at ff_cold, 5.5 minutes on the loaded 8-core run. The replica loop added to the stability bench on commit c01522e raises that bench from 2.2 to 3.1 minutes, in a clean-clone run on four cores beside two other simulations that took 41.7 minutes and 153.9 CPU-minutes. On commit a037109 the 8-core run on an idle machine took 23.8 minutes and 151.8 CPU-minutes. The two-core run was not repeated on either commit. Commit 2deea64 sizes the OTA for noise and redraws the core. Its two-core run took 77.0 minutes and 151.4 CPU-minutes, over the budgets of 75 minutes and 140 CPU-minutes, while `make crossings`, `make trim-range` and the seeded-noise check ran on the other cores for its first half hour. Its benches took 148.4 minutes in sum against 136.8 on commit 57b46a2, most of it in the trim (43.0 against 38.8), model (20.9 against 18.7) and startup (18.2 against 16.7) benches. The 8-core run of the same circuit on an idle machine (commit 99c7da8) took 26.6 minutes and 174.0 CPU-minutes, against 23.8 minutes and 151.8 CPU-minutes on commit a037109, so the larger extracted OTA costs time on its own, and the sign-off misses all three budgets. No record has been shortened for it yet. The extracted core has 534 devices and 1,364 capacitors against 516 and 1,356 on commit a037109, and the response and settling transients at tt keep the same number of time points (12,982 and 23,175 against 12,927 and 23,167), so the extra time lies in the work per time point, in Newton iterations or rejected steps, which were not counted.
 
