@@ -1,7 +1,7 @@
 """Clock generator layout"""
 
 from kit import write_leaf, LY, snap
-from bias import Mos, Res, Cap, Row, single, stack, RING, CLEAR
+from rows import Mos, Res, Cap, Row, single, stack, RING, CLEAR
 
 
 PORTS = ["clk", "ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "vdd", "vss"]

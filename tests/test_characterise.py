@@ -56,7 +56,6 @@ def test_unit_arrays_rejects_multiplier_and_missing_array():
         ch.unit_arrays(text.replace(".ends network", ""))
 
 
-
 # The arrays come from the first netlist that defines the network, as in ngspice
 def test_network_netlist_takes_the_first_definition(tmp_path):
     extracted = tmp_path / "cells.spice"

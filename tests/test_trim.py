@@ -159,7 +159,6 @@ def test_refine_keeps_best_code(offset, injection, start):
     assert len(offsets) <= 3
 
 
-
 def test_refine_skips_a_neighbour_that_cannot_read_less():
     calls = []
 

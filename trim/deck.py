@@ -235,7 +235,7 @@ class Bench:
             # Some mismatch samples of the extracted core need more than the default 100
             # Newton iterations a gmin step to find their operating point.
             # Against transients at trtol=1, the offsets at trtol=10 are off by 0.010 mV rms
-            # and 0.020 mV at most, as at the default of 7, with 16% fewer iterations.
+            # and 0.020 mV at most, as at the default of 7, with 19% fewer iterations.
             self.session.send(["set numdgt=10", "option itl1=300", f"option trtol={TRUNCATION}",
                                "save v(outp) v(outn) v(clk)"])
         return self.session

@@ -174,7 +174,7 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: ullsift (top), core, ota, cmfb, trimdac, network, bias, clockgen, bootsw, bootsw_est, tgate |
-| layout/ | the layout scripts for klayout.db, one file a block: kit.py with the kit's layers and device primitives, ota.py, bootsw.py, cmfb.py, trimdac.py and core.py, which assembles the core, and the leaves network.py, bias.py and clockgen.py |
+| layout/ | the layout scripts for klayout.db, one file a block: kit.py with the kit's layers and device primitives, ota.py, bootsw.py, cmfb.py, trimdac.py and core.py, which assembles the core, the leaves network.py, bias.py and clockgen.py, and rows.py, the rows-and-channels placer that the bias and the clock generator share |
 | model/ | ullsift.sv, the real-number SystemVerilog model of the filter and its testbench, the characteriser, the model runs and the model bench |
 | rtl/ | ctrl.sv, the control logic, its self-checking testbench and reset test |
 | logic/ | the logic bench, which runs the two Icarus testbenches |
