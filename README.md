@@ -98,6 +98,8 @@ The schematic column comes from the same benches run with the core's schematic, 
 
 The switched-capacitor network, the bias and the clock generator are drawn as leaves of their own (layout/network.py, layout/bias.py, layout/clockgen.py), and `make layout` writes each to build/layout/NAME.gds. Each has a configuration of its own, signoff/NAME.toml, which includes its copy of the locked corners and holds one row of the project's own on the leaf alone. The whole filter's configuration gives each leaf its layout, so every whole-filter bench simulates all four leaves extracted.
 
+The sizes are the layout scripts' bounding boxes and the areas the leaves' own sign-offs (NAME.area_um2) in the run of `.ci/run` on commit 0d07a1e.
+
 | Leaf | Size (um) | Area (um²) | Own row, on the extracted leaf |
 |---|---|---|---|
 | core | 153.4 x 229.7 | 35,242 | stability_dm, differential phase margin of the core alone in its phase networks |
@@ -107,10 +109,10 @@ The switched-capacitor network, the bias and the clock generator are drawn as le
 
 ![Network layout](doc/network_layout.png)
 
-- The network's 38 units of C1, C2 and C3 sit in one array of 7 rows by 11 columns of 0.25 pF cap_mim_m3_1 units. The outer ring and the centre column are dummies with their plates tied together. The left half mirrors the right with p and n exchanged and the lower rows are the upper rows turned by 180 degrees, so all six capacitors have their centroids at the array's centre. p nets leave to the left and n nets to the right on met2 tracks in the channels between the rows, ordered as moving nets, vcmi, then the summing node, with an empty slot between the groups, because an early version coupled the moving nets onto the summing node and read +0.26 dB of gain on C1/C3. The switches of each side sit in a block beside the array, each in its own guard ring, the n block the mirror of the p block. The internal plate nets are labelled, so the extracted netlist keeps the names by which the characteriser finds the arrays.
-- Magic counts the met4 over met3 overlap of each MIM unit's top-plate strap across the whole plate, about 11 fF a unit, so the extracted C1, C2 and C3 read about 4.4% high. Every unit carries the same amount, so the ratios that set the gain and the pole do not move.
+- The network's 38 units of C1, C2 and C3 sit in one array of 7 rows by 11 columns of 0.25 pF cap_mim_m3_1 units. The outer ring and the centre column are dummies with their plates tied together. The left half mirrors the right with p and n exchanged and the lower rows are the upper rows turned by 180 degrees, so all six capacitors have their centroids at the array's centre. p nets leave to the left and n nets to the right on met2 tracks in the channels between the rows, ordered as moving nets, vcmi, then the summing node, with an empty slot between the groups, because an early version coupled the moving nets onto the summing node and read +0.26 dB of gain on C1/C3 in the network's own bench on its extracted netlist (scratch runs before commit ac5249f). The switches of each side sit in a block beside the array, each in its own guard ring, the n block the mirror of the p block. The internal plate nets are labelled, so the extracted netlist keeps the names by which the characteriser finds the arrays.
+- Magic counts the met4 over met3 overlap of each MIM unit's top-plate strap across the whole plate, about 11 fF a unit, so the extracted C1, C2 and C3 read about 4.4% high in the network bench (1.044 pF for C1 at tt in the network's sign-off in the run on commit 0d07a1e, against 1.0 pF drawn). Every unit carries the same amount, so the ratios that set the gain and the pole do not move.
 - The bias places its pgate mirrors interdigitated in two arrays, the trim replica pair ABBA in one diffusion, and the idac mirror and the subtracting pairs common-centroid, each row in its own tap ring. The 44 um vcmi capacitor sits over the sink devices.
-- The clock generator places each delay beside the NOR input that it drives and each NOR beside the lead delay and driver that it drives, because the wiring on those nets adds straight to the non-overlap time. Drawn with w = 8 um for the gap delay's MOS capacitor, the non-overlap time reached 3.07 ns at ss_hot, over the 3.0 ns limit, so the capacitor is 7 um wide (doc/failures.md).
+- The clock generator places each delay beside the NOR input that it drives and each NOR beside the lead delay and driver that it drives, because the wiring on those nets adds straight to the non-overlap time. Drawn with w = 8 um for the gap delay's MOS capacitor, the non-overlap time on the extracted leaf reached 3.07 ns at ss_hot (scratch runs of signoff/clockgen.toml before commit ac5249f), over the 3.0 ns limit, so the capacitor is 7 um wide (doc/failures.md).
 - The whole-filter rows hold with every leaf extracted. The table gives what moved against the sign-off run on commit 2deea64, where the network, the bias and the clock generator were schematics with estimated wire loads, and why.
 
 | Figure | Schematic leaves (2deea64) | Extracted leaves (0d07a1e) | Why |

@@ -151,7 +151,7 @@ A seeded-noise transient of the whole filter at tt, with white current sources s
 
 ## Area
 
-Every analog block is drawn as a leaf of its own. The areas are the leaves' bounding boxes as the sign-off of each leaf measures them (NAME.area_um2).
+Every analog block is drawn as a leaf of its own. The areas are the leaves' bounding boxes as the sign-off of each leaf measures them (NAME.area_um2), in the run of .ci/run on commit 0d07a1e.
 
 | Leaf | Size (um) | Area (um2) |
 |---|---|---|
