@@ -24,7 +24,7 @@ vt5 t5 0 {vdd}
 clp outp 0 2p
 cln outn 0 2p
 
-xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
+xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm ph1 vdd 0 ullsift
 
 .control
 save v(outp) v(outn) v(xdut.xcore.vctl) v(xdut.xcore.vbref)

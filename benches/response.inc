@@ -33,7 +33,7 @@ vt5 t5 0 {vdd}
 clp outp 0 2p
 cln outn 0 2p
 
-xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
+xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm ph1 vdd 0 ullsift
 
 * Start at the +0.2 V level with both summing nodes alike, so that the first segment
 * needs no time to settle from the floating phase-1 operating point.

@@ -25,11 +25,11 @@ vt5 t5 0 {vdd}
 clp outp 0 2p
 cln outn 0 2p
 
-xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
+xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm ph1 vdd 0 ullsift
 
 * control logic, reset for the first 100 ns, and the ADC's strobe input
 vreset reset 0 pwl(0 {vdd} 100n {vdd} 101n 0)
-xctrl clk reset rst strobe vdd 0 ctrl
+xctrl clk reset ph1 rst strobe vdd 0 ctrl
 cstrobe strobe 0 20f
 
 .control
@@ -49,6 +49,27 @@ foreach number 1 2 3 4 5 6 7 8 9 10
 end
 let strobe_lead_ns = lead*1e9
 print strobe_lead_ns
+
+* strobe's rise at vdd/2 after ph2 has reached ground (50 mV), worst of ten strobes,
+* and the latest rise after clk falls through vdd/2
+let lag = 1
+let delay = 0
+foreach number 1 2 3 4 5 6 7 8 9 10
+  meas tran up when v(strobe)=$&half rise=$number td=0.5u
+  let window = up - 20n
+  meas tran down when v(xdut.ph2)=0.05 fall=1 td=$&window
+  meas tran clkfall when v(clk)=$&half fall=1 td=$&window
+  if up - down < lag
+    let lag = up - down
+  end
+  if up - clkfall > delay
+    let delay = up - clkfall
+  end
+end
+let strobe_lag_ns = lag*1e9
+let strobe_rise_ns = delay*1e9
+print strobe_lag_ns
+print strobe_rise_ns
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(outp)-v(outn) v(clk)

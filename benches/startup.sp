@@ -22,11 +22,11 @@ vt5 t5 0 {vdd}
 clp outp 0 2p
 cln outn 0 2p
 
-xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm vdd 0 ullsift
+xdut inp inn outp outn clk rst t0 t1 t2 t3 t4 t5 ibias vcm ph1 vdd 0 ullsift
 
 * control logic from its power-up state, with the chip's reset not asserted
 vreset reset 0 0
-xctrl clk reset rst strobe vdd 0 ctrl
+xctrl clk reset ph1 rst strobe vdd 0 ctrl
 cstrobe strobe 0 20f
 
 .control

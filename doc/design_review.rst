@@ -125,6 +125,12 @@ row names another run.
        pm_cm_deg. The rst amplifier's tail is 1 uA.
      - stability bench (pm_cm_deg, rst case) at every corner and at codes 0,
        32 and 63 (105.5 deg worst, ff_hot)
+   * - S4
+     - The strobe rose before ph2 fell, so an ADC's 2 pF met the outputs
+       with C3 still on: -3.47 dB at 500 kHz (tt).
+     - high
+     - rtl/ctrl.sv gates the strobe with ph1.
+     - rows adc_keep_*, adc_reset_*, strobe_lag
    * - V1
      - At ff, 1.62 V, 125 C with passives low the input pair ran at VSD
        0.144 V against VDSAT 0.229 V, because its VSG falls with temperature

@@ -17,6 +17,11 @@ set_load 0.02 [all_outputs]
 # registers' recovery and removal pins timed and buffered like any input.
 set_input_delay $io_delay -clock clk [get_ports reset]
 
+# ph1 comes from the clock generator and rises once phase 2 has ended, a few
+# nanoseconds after clk falls. It only opens the strobe's gate, so it is timed
+# like the gate's own opening, to the falling clk edge.
+set_input_delay 10 -clock clk -clock_fall [get_ports ph1]
+
 # Outputs
 set_output_delay $io_delay -clock clk [get_ports rst]
 

@@ -2,10 +2,10 @@
 
 import sys
 
-from measure import noise, psrr, response, settling, startup
+from measure import adc, noise, psrr, response, settling, startup
 from measure.waveform import MeasureError
 
-BENCHES = {"response": response, "settling": settling, "psrr": psrr, "startup": startup, "noise": noise}
+BENCHES = {"adc": adc, "response": response, "settling": settling, "psrr": psrr, "startup": startup, "noise": noise}
 
 
 def main(argv):

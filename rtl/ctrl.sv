@@ -3,6 +3,7 @@
 module ctrl (
   input  logic clk,
   input  logic reset,
+  input  logic ph1,      // the clock generator's phase 1, high only once phase 2's switches are open
   output logic rst,
   output logic strobe
 );
@@ -31,8 +32,9 @@ module ctrl (
       enable <= (count == 2'd3);
     end
 
-  // Gate the strobe with clk low. enable only moves just after clk rises, while the
-  // gate is closed, so the strobe rises with phase 1 and falls as clk rises, before ph2.
-  assign strobe = enable & ~clk;
+  // Gate the strobe with clk low and with ph1 high. enable only moves just after clk
+  // rises, while the gate is closed. The strobe rises with ph1, once phase 2 has ended,
+  // and falls as clk rises, ahead of ph2.
+  assign strobe = enable & ~clk & ph1;
 
 endmodule

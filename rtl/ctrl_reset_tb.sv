@@ -14,7 +14,12 @@ module ctrl_reset_tb;
   // release reset off the clock edges
   localparam real RELEASE_DELAY = 287.0;
 
+  // the clock generator's ph1 after clk's edges
+  localparam real PH1_RISE = 5.0;
+  localparam real PH1_FALL = 1.5;
+
   logic clk = 1'bx;
+  logic ph1 = 1'bx;
   logic reset = 1'bx;
   logic rst, strobe;
   bit   clock_on = 1'b0;
@@ -23,12 +28,21 @@ module ctrl_reset_tb;
   int samples = 0;
   real first_sample = 0.0, last_sample = 0.0;
 
-  ctrl dut (.clk, .reset, .rst, .strobe);
+  ctrl dut (.clk, .reset, .ph1, .rst, .strobe);
 
   initial begin
     wait (clock_on);
     forever #(PERIOD / 2.0) clk = ~clk;
   end
+
+  // ph1 stays unknown until clk is known
+  always @(negedge clk)
+    if (clock_on)
+      ph1 <= #(PH1_RISE) 1'b1;
+
+  always @(posedge clk)
+    if (clock_on)
+      ph1 <= #(PH1_FALL) 1'b0;
 
   // drive the inputs
   initial begin

@@ -11,6 +11,12 @@ module ctrl_tb;
   localparam int  STROBE_CYCLES = 4;
   localparam int  SHOWN_FAILURES = 20;
 
+  // The clock generator's ph1 rises once phase 2 has ended, after clk falls, and falls
+  // after clk rises. Phase 1 is checked once ph1 is high.
+  localparam real PH1_RISE = 5.0;
+  localparam real PH1_FALL = 1.5;
+  localparam real PHASE1_CHECK = 10.0;
+
   // rst falls on the third falling clk edge after reset falls, one edge each for the two
   // synchroniser flops and the output register. reset falls anywhere in a cycle, so that
   // edge comes two to three cycles after it.
@@ -28,13 +34,14 @@ module ctrl_tb;
   localparam real TONE = 170e3;
 
   logic       clk = 1'b0;
+  logic       ph1 = 1'b1;
   logic       reset = 1'b0;
   logic       rst, strobe;
   logic [5:0] trim = 6'd32;
   real        vin = 0.0;
   real        vout;
 
-  ctrl dut (.clk, .reset, .rst, .strobe);
+  ctrl dut (.clk, .reset, .ph1, .rst, .strobe);
   ullsift_model model (.clk, .rst, .trim, .vin, .vout);
 
   // results
@@ -44,7 +51,7 @@ module ctrl_tb;
 
   // edges seen
   bit   armed = 1'b0;
-  real  clk_rise = -1.0, clk_fall = -1.0;
+  real  clk_rise = -1.0, clk_fall = -1.0, ph1_rise = -1.0;
   real  reset_rise = -1.0, reset_fall = -1.0;
   real  rst_fall = -1.0, strobe_rise = -1.0, strobe_fall = -1.0;
   int   falls_since_release = 0, rst_fall_edges = 0;
@@ -64,6 +71,13 @@ module ctrl_tb;
 
   always #(PERIOD / 2.0) clk = ~clk;
 
+  // the clock generator's phase 1
+  always @(negedge clk)
+    ph1 <= #(PH1_RISE) 1'b1;
+
+  always @(posedge clk)
+    ph1 <= #(PH1_FALL) 1'b0;
+
   // drive vin mid phase 1
   always @(negedge clk) begin
     #(PERIOD / 4.0);
@@ -73,6 +87,9 @@ module ctrl_tb;
   // record clock and reset edges
   always @(posedge clk)
     clk_rise = $realtime;
+
+  always @(posedge ph1)
+    ph1_rise = $realtime;
 
   always @(negedge clk) begin
     clk_fall = $realtime;
@@ -103,6 +120,8 @@ module ctrl_tb;
       strobe_rise = $realtime;
       if (clk !== 1'b0)
         fail("strobe rose while clk is high");
+      if (ph1 !== 1'b1)
+        fail("strobe rose while ph1 is low");
       if (rst !== 1'b0)
         fail("strobe rose while rst is high");
     end
@@ -151,7 +170,7 @@ module ctrl_tb;
                      captured, phase1_vout));
   endtask
 
-  // check phase 1, 1 ns after clk falls
+  // check phase 1, once ph1 is high
   task automatic check_phase1();
     logic expected;
     check_strobe_fall();
@@ -171,8 +190,8 @@ module ctrl_tb;
     if (strobe !== expected)
       fail($sformatf("strobe is %b in phase 1, expected %b (cycle %0d after release)",
                      strobe, expected, cycle));
-    else if (expected && strobe_rise != clk_fall)
-      fail($sformatf("strobe rose at %0.3f ns, clk fell at %0.3f ns", strobe_rise, clk_fall));
+    else if (expected && strobe_rise != ph1_rise)
+      fail($sformatf("strobe rose at %0.3f ns, ph1 rose at %0.3f ns", strobe_rise, ph1_rise));
   endtask
 
   // check phase 2, 1 ns after clk rises
@@ -185,7 +204,7 @@ module ctrl_tb;
   endtask
 
   always @(negedge clk) begin
-    #1.0;
+    #(PHASE1_CHECK);
     if (armed)
       check_phase1();
   end

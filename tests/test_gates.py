@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "flow/logic.tcl"
 BLACKBOX_NAME = "sky130_fd_sc_hd_spice_order.v"
-TOP_PORTS = ["clk", "reset", "rst", "strobe", "vdd", "vss"]
+TOP_PORTS = ["clk", "reset", "ph1", "rst", "strobe", "vdd", "vss"]
 SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 NO_CONNECT = "_NC"
 

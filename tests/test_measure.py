@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import psrr, response, settling
+from measure import adc, psrr, response, settling
 from measure.waveform import FILTER_POLE, MeasureError, final_level, held_record, tone_amplitude, tone_window
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -216,6 +216,57 @@ def test_psrr_inverted_clock_misreads(tmp_path):
     assert abs(figures["psrr_db"] - 20 * math.log10(0.01 / 37e-6)) > 3.0
 
 
+# ADC samples
+def adc_input(time):
+    if time < adc.STEP:
+        return adc.DC_LEVEL
+    return -adc.DC_LEVEL + adc.TONE_PEAK * math.sin(2 * math.pi * adc.TONE_FREQUENCY * (time - adc.STEP))
+
+
+def write_adc(path, gain, pole, extra_strobe=None):
+    """An ADC whose strobe is high in the phase 1 of every fourth cycle, from the one that
+    ends at about 0.72 us, and that holds the output on the strobe's fall."""
+    time, output, held, rises, falls = sampled_filter(adc.RECORD_END, adc_input, gain, pole,
+                                                      start=gain * adc.DC_LEVEL, transfer=0.8)
+    ends = [k for k, rise in enumerate(rises) if rise > 0.7e-6 and (k - 7) % 4 == 0]
+    if extra_strobe is not None:
+        ends = sorted(ends + [extra_strobe])
+    strobe = np.zeros_like(time)
+    adc_value = np.full_like(time, gain * adc.DC_LEVEL)
+    for k in ends:
+        high = (time >= falls[k - 1] + 1e-9) & (time < rises[k])
+        strobe[high] = VDD
+        after = time >= rises[k]
+        adc_value[after] = held[k - 1]
+    write(path, ["time", "v(ap)-v(an)", "v(strobe)", "v(clk)"], [time, adc_value, strobe, clock(time)])
+
+
+@pytest.mark.parametrize("gain, pole", [(0.97, pole_for_3db()), (1.02, 0.6)])
+def test_adc_known_filter(tmp_path, gain, pole):
+    write_adc(tmp_path / "adc.txt", gain, pole)
+    figures = adc.measure(tmp_path / "adc.txt")
+    print(figures, expected_gain_db(pole))
+
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.001)
+    assert figures["gain_500k_db"] == pytest.approx(expected_gain_db(pole), abs=0.01)
+
+
+def test_adc_counts_extra_strobe(tmp_path):
+    write_adc(tmp_path / "adc.txt", 0.97, pole_for_3db(), extra_strobe=21)
+    figures = adc.measure(tmp_path / "adc.txt")
+    assert figures["strobe_slips"] == 2
+    assert figures["gain_500k_db"] == pytest.approx(expected_gain_db(pole_for_3db()), abs=0.01)
+
+
+def test_adc_refuses_strobe_off_the_clock(tmp_path):
+    write_adc(tmp_path / "adc.txt", 0.97, pole_for_3db())
+    data = np.loadtxt(tmp_path / "adc.txt", skiprows=1)
+    data[:, 3] = clock(data[:, 0] - 10e-9)
+    write(tmp_path / "adc.txt", ["time", "v(ap)-v(an)", "v(strobe)", "v(clk)"], data.T)
+    with pytest.raises(MeasureError, match="after clk rises"):
+        adc.measure(tmp_path / "adc.txt")
+
+
 # Entry point and damaged records
 WRITERS = {
     "response": lambda path: write_response(path, 0.97, pole_for_3db()),
@@ -224,6 +275,7 @@ WRITERS = {
                                     settling_case(settling.RECORD_END, (0, 2), 7e-9)[1],
                                     clock(grid(settling.RECORD_END))]),
     "psrr": lambda path: write_psrr(path, 37e-6),
+    "adc": lambda path: write_adc(path, 0.97, pole_for_3db()),
 }
 
 
@@ -243,7 +295,7 @@ def test_entry_prints_figures(tmp_path, bench):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert all(math.isfinite(float(value)) for value in figures.values())
     assert set(figures) == {"response": {"dc_gain_db", "gain_500k_db"}, "settling": {"error_pct"},
-                            "psrr": {"psrr_db"}}[bench]
+                            "psrr": {"psrr_db"}, "adc": {"dc_gain_db", "gain_500k_db", "strobe_slips"}}[bench]
 
 
 def damage(path, how):

@@ -20,6 +20,8 @@ SOURCES = {
     "response": "extracted leaves",
     "model": "model and extracted leaves",
     "response_cm": "extracted leaves",
+    "adc_keep": "extracted leaves, gate-level logic",
+    "adc_reset": "extracted leaves, gate-level logic",
     "settling": "extracted leaves, gate-level logic",
     "psrr": "extracted leaves",
     "power": "extracted leaves",

@@ -210,7 +210,7 @@ class Bench:
         high = f"{self.vdd:.4g}"
         lines = deck_head(f"trim session, {self.temp:g} C, {self.vdd:g} V", self.header, self.netlist, self.files)
         lines += [
-            "xdut inp inn outp outn clk rst trim0 trim1 trim2 trim3 trim4 trim5 ibias vcm vdd vss ullsift",
+            "xdut inp inn outp outn clk rst trim0 trim1 trim2 trim3 trim4 trim5 ibias vcm ph1 vdd vss ullsift",
             f"vsupply vdd 0 {high}",
             "vground vss 0 0",
             f"vref vcm 0 {VCM}",

@@ -155,7 +155,7 @@ The model bench (`python3 -m model`, bench model in signoff/ullsift.toml) runs t
 
 ## Control logic
 
-rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an output flop on the falling clk edge, so rst falls at the start of a phase 1, and gives the ADC a strobe in phase 1 of every fourth cycle once rst is low. The strobe is gated with clk low, so it falls as clk rises, ahead of ph2. It is verified in Icarus around the model by rtl/ctrl_tb.sv (self-checking) and rtl/ctrl_reset_tb.sv (unknown outputs after reset), run as the logic bench (`python3 -m logic`). `make logic` synthesises it on the kit's sky130_fd_sc_hd cells and writes a SPICE netlist, which runs with the whole filter on transistors in the settling and startup benches. The settling bench holds the strobe's fall ahead of ph2 at every corner (row strobe_lead). `make flow` takes it through the stock OpenROAD flow, and the flow bench (`python3 -m flow`) times the result again at the slow and fast corners with a 5% derate. flow/README.md gives the details.
+rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an output flop on the falling clk edge, so rst falls at the start of a phase 1, and gives the ADC a strobe in phase 1 of every fourth cycle once rst is low. The strobe is gated with clk low and with the clock generator's ph1 high, which the ullsift subcircuit brings out on its port ph1. It therefore rises with ph1, once phase 2 has ended and its switches are open, and falls as clk rises, ahead of ph2. It is verified in Icarus around the model by rtl/ctrl_tb.sv (self-checking) and rtl/ctrl_reset_tb.sv (unknown outputs after reset), run as the logic bench (`python3 -m logic`). `make logic` synthesises it on the kit's sky130_fd_sc_hd cells and writes a SPICE netlist, which runs with the whole filter on transistors in the settling and startup benches. The settling bench holds the strobe's fall ahead of ph2 (row strobe_lead) and its rise after ph2 has reached ground (row strobe_lag) at every corner, and the adc_keep and adc_reset benches read the filter's gain from the samples of an ADC that the strobe switches onto the outputs. `make flow` takes it through the stock OpenROAD flow, and the flow bench (`python3 -m flow`) times the result again at the slow and fast corners with a 5% derate. flow/README.md gives the details.
 
 ## Pins
 
@@ -165,7 +165,7 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | outp, outn | output | filter output around vcm, 2 pF ADC sampling capacitance per side |
 | clk | input | 10 MHz clock, low is phase 1 (sample and hold), high is phase 2 (transfer) |
 | reset | input | asynchronous, high asserts rst at once, rst is released through a synchroniser at the third falling clk edge after reset falls (a phase-1 start) |
-| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low, falls as clk rises, and the ADC holds on its fall |
+| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low. It rises with ph1, after ph2 has fallen, 6.75 ns after clk falls at ss_cold (settling bench), and falls as clk rises, ahead of ph2. The ADC tracks while it is high and holds on its fall |
 | trim0 to trim5 | input | static offset trim code, trim5 is the MSB, raising the code raises v(outp) - v(outn) |
 | ibias | input | 10 uA bias current sunk from the pin |
 | vcm | input | 0.9 V output common-mode reference |

@@ -1,18 +1,19 @@
 # Control logic flow
 
-The control logic (rtl/ctrl.sv) releases the filter's reset through a synchroniser on the falling clk edge and counts clk cycles to pick every fourth one for the ADC strobe. The strobe is gated with clk low, so it rises as phase 1 starts and falls as clk rises. This folder takes the logic to a transistor-level netlist and through the stock OpenROAD flow on sky130hd.
+The control logic (rtl/ctrl.sv) releases the filter's reset through a synchroniser on the falling clk edge and counts clk cycles to pick every fourth one for the ADC strobe. The strobe is gated with clk low and with the clock generator's ph1 high. It rises with ph1, which the clock generator raises only once ph2 has fallen, so the ADC's capacitors reach the outputs after phase 2's switches have opened. It falls as clk rises, ahead of ph1's fall and of ph2. This folder takes the logic to a transistor-level netlist and through the stock OpenROAD flow on sky130hd.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | 10 MHz clock (100 ns period) |
 | reset | input | asynchronous reset from outside, active high |
+| ph1 | input | the clock generator's phase 1 (port ph1 of the ullsift subcircuit) |
 | rst | output | filter reset, released on a falling clk edge |
-| strobe | output | ADC strobe, enable and clk low |
+| strobe | output | ADC strobe, enable and clk low and ph1 high |
 | vdd, vss | supply | in the SPICE netlist only |
 
 ## Gate-level SPICE
 
-Run `make logic`. Yosys synthesises the RTL with the typical Liberty of sky130_fd_sc_hd (flow/logic.tcl) and writes build/logic/ctrl.spice, a subcircuit `ctrl` with the ports `clk reset rst strobe vdd vss` in that order. It takes about a second.
+Run `make logic`. Yosys synthesises the RTL with the typical Liberty of sky130_fd_sc_hd (flow/logic.tcl) and writes build/logic/ctrl.spice, a subcircuit `ctrl` with the ports `clk reset ph1 rst strobe vdd vss` in that order. It takes about a second.
 
 The kit's Liberty and Verilog views order their ports unlike its SPICE subcircuits, and Yosys's write_spice connects each cell by the port order of the module it has read. The script therefore reads the mapped netlist back against build/logic/sky130_fd_sc_hd_spice_order.v, which holds a blackbox for every cell in the SPICE port order with the power pins. `make logic` first runs tools/cell_blackboxes.py, which writes that file from the kit's .subckt lines, so it is build output and never committed. VPWR and VPB are tied to vdd, VGND and VNB to vss.
 
@@ -28,7 +29,7 @@ To simulate it, include the models, the kit's cells and the netlist in your deck
     .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
     .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     .include build/logic/ctrl.spice
-    xctrl clk reset rst strobe vdd 0 ctrl
+    xctrl clk reset ph1 rst strobe vdd 0 ctrl
 
 ## Place and route
 
@@ -49,11 +50,12 @@ The flow repairs timing at two corners at once, so setup is fixed at the slow co
 | clk period and uncertainty | 100 ns, 0.25 ns |
 | drivers and loads | buf_4 on the inputs, 20 fF on the outputs |
 | reset input delay | 20 ns |
+| ph1 input delay | 10 ns after the falling clk edge |
 | rst output delay | 20 ns |
 | strobe output delay | 0 ns before the falling clk edge |
 | clk rising to strobe | at most 1.5 ns |
 
-The ADC holds on the strobe's fall, which follows clk rising through the gate, and it must land before ph2 rises. The clk-to-strobe path is therefore bounded by the clock generator's least non-overlap (1.5 ns). The enable path to strobe is timed to the falling clk edge, where the gate opens. Hold is not checked at strobe, because clk itself reaches it and the flow would otherwise add delay to the strobe.
+The ADC holds on the strobe's fall, which follows clk rising through the gate, and it must land before ph2 rises. The clk-to-strobe path is therefore bounded by the clock generator's least non-overlap (1.5 ns). The enable and ph1 paths to strobe are timed to the falling clk edge, where the gate opens; ph1 rises a few nanoseconds after clk falls, and the 10 ns input delay bounds it. Hold is not checked at strobe, because clk itself reaches it and the flow would otherwise add delay to the strobe.
 
 ## Flow bench
 
