@@ -38,6 +38,11 @@ SOURCES = {
     "trimdac": "schematic",
 }
 
+# Conditions of a row that its locked description leaves out
+CONDITIONS = {
+    "startup": "after a 1 us ramp of vdd, vcm and the bias current together, with reset not asserted",
+}
+
 
 def report(line):
     print(f"datasheet-table: {line}", file=sys.stderr, flush=True)
@@ -95,6 +100,8 @@ def table(values_path):
         typical = [value for where, value in values[name] if where == TYPICAL]
         bench = row["figure"].split(".")[0]
         about = row.get("about", name).replace("|", "\\|")
+        if name in CONDITIONS:
+            about += f", {CONDITIONS[name]}"
         if row.get("stretch"):
             about += " (stretch)"
         samples = [where for where, _ in values[name] if "sample" in where]

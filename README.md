@@ -40,7 +40,7 @@ The whole-filter figures below come from the four drawn leaves (core, network, b
 | Differential loop phase margin (deg) | at least 60 | schematic parts | 78.4 | 79.6 | 90.7 | 76.7 | 73.2 |
 | Common-mode loop phase margin (deg) | at least 45 | schematic parts | 104.0 | 108.5 | 111.6 | 100.0 | 98.7 |
 | Replica loop phase margin (deg) | at least 60 | schematic parts | 78.1 | 79.6 | 81.4 | 77.0 | 77.3 |
-| Start-up to within 20 mV (us) | at most 5 | extracted leaves, gate-level logic | 0.22 | 0.52 | 2.22 | 0.72 | 0.12 |
+| Start-up to within 20 mV after a 1 us ramp of vdd, vcm and ibias, reset not asserted (us) | at most 5 | extracted leaves, gate-level logic | 0.22 | 0.52 | 2.22 | 0.72 | 0.12 |
 | Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted leaves, gate-level logic | 3.13 | 2.50 | 1.45 | 3.65 | 2.51 |
 | Strobe fall ahead of ph2 (ns) | at least 1 | extracted leaves, gate-level logic | 4.67 | 6.19 | 5.96 | 3.75 | 4.62 |
 | Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted leaves | -0.0028 | -0.0026 | -0.0034 | -0.0031 | -0.0041 |

@@ -64,7 +64,7 @@ The figures below are judged at five corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 
 | DC gain of the whole filter at every corner; a negative gain prints no figure | at least -0.25, at most 0.25 | -0.0403 | -0.0209 | -0.0403 | dB | extracted leaves |
 | differential loop phase margin, worse of the two phase configurations, 2 pF load per side | at least 60 | 73.22 | 78.42 | 73.22 | deg | schematic parts |
 | common-mode feedback loop phase margin | at least 45 | 98.72 | 104 | 98.72 | deg | schematic parts |
-| time from the supply ramp's end until both outputs stay within 20 mV of the common-mode reference, from an all-zero state | at most 5 | 0.118 | 0.219 | 2.219 | us | extracted leaves, gate-level logic |
+| time from the supply ramp's end until both outputs stay within 20 mV of the common-mode reference, from an all-zero state, after a 1 us ramp of vdd, vcm and the bias current together, with reset not asserted | at most 5 | 0.118 | 0.219 | 2.219 | us | extracted leaves, gate-level logic |
 | failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL and model (Icarus) |
 | outputs unknown after reset | at most 0 | 0 | 0 | 0 |  | RTL and model (Icarus) |
 | routing and DRC violations after the flow | at most 0 | 0 | 0 | 0 |  | routed logic (OpenSTA) |
@@ -169,7 +169,7 @@ The macro is not assembled yet. The control logic's routed block holds 195 um2 o
 
 ## Limitations
 
-- Start-up at ss_cold takes 2.22 us of the 5 us allowed. The outputs' common mode settles 1.5 to 3.7 mV above vcm at every corner, which is the CMFB's clocked part (doc/common_mode.md), with about 3 mV of numerical error at ss_cold (doc/signoff_time.md).
+- Start-up at ss_cold takes 2.22 us of the 5 us allowed, counted from the end of a 1 us ramp of vdd, vcm and the bias current together, with reset not asserted, so much of the start-up takes place inside the ramp. The outputs' common mode settles 1.5 to 3.7 mV above vcm at every corner, which is the CMFB's clocked part (doc/common_mode.md), with about 3 mV of numerical error at ss_cold (doc/signoff_time.md).
 - The worst of 5 mismatch samples rejects supply ripple by 53.2 dB, above the 46 dB limit.
 - The input-referred noise estimate is 229.5 uV at tt, above the 150 uV stretch limit, which is out of reach within 3.0 mW (doc/noise.md).
 - Every analog block is drawn and simulated extracted, but the macro is not assembled: the wiring between the leaves is not extracted, and the control logic is simulated as the synthesised netlist without wiring.
