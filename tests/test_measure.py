@@ -87,9 +87,11 @@ def write_response(path, gain, pole, stop=response.RECORD_END, inverted=False):
 
 
 @pytest.mark.parametrize("gain, pole", [(0.97, pole_for_3db()), (1.02, 0.6)])
-def test_response_known_filter(tmp_path, gain, pole):
-    write_response(tmp_path / "response.txt", gain, pole)
-    figures = response.measure(tmp_path / "response.txt")
+@pytest.mark.parametrize("bench", ["response", "adc"])
+def test_response_known_filter(tmp_path, bench, gain, pole):
+    writer, module = {"response": (write_response, response), "adc": (write_adc, adc)}[bench]
+    writer(tmp_path / f"{bench}.txt", gain, pole)
+    figures = module.measure(tmp_path / f"{bench}.txt")
     print(figures, expected_gain_db(pole))
 
     assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.001)
@@ -239,16 +241,6 @@ def write_adc(path, gain, pole, extra_strobe=None):
         after = time >= rises[k]
         adc_value[after] = held[k - 1]
     write(path, ["time", "v(ap)-v(an)", "v(strobe)", "v(clk)"], [time, adc_value, strobe, clock(time)])
-
-
-@pytest.mark.parametrize("gain, pole", [(0.97, pole_for_3db()), (1.02, 0.6)])
-def test_adc_known_filter(tmp_path, gain, pole):
-    write_adc(tmp_path / "adc.txt", gain, pole)
-    figures = adc.measure(tmp_path / "adc.txt")
-    print(figures, expected_gain_db(pole))
-
-    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.001)
-    assert figures["gain_500k_db"] == pytest.approx(expected_gain_db(pole), abs=0.01)
 
 
 def test_adc_counts_extra_strobe(tmp_path):

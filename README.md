@@ -165,7 +165,7 @@ rtl/ctrl.sv releases rst into the filter through a two-flop synchroniser and an 
 | outp, outn | output | filter output around vcm, 2 pF ADC sampling capacitance per side |
 | clk | input | 10 MHz clock, low is phase 1 (sample and hold), high is phase 2 (transfer) |
 | reset | input | asynchronous, high asserts rst at once, rst is released through a synchroniser at the third falling clk edge after reset falls (a phase-1 start) |
-| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low. It rises with ph1, after ph2 has fallen, 6.75 ns after clk falls at ss_cold (settling bench), and falls as clk rises, ahead of ph2. The ADC tracks while it is high and holds on its fall |
+| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low. It rises with ph1, after ph2 has fallen, 4.0 ns (ff_cold) to 6.8 ns (ss_hot) after clk falls (settling bench, clean-clone sign-off run on commit 05e1987), and falls as clk rises, ahead of ph2. The ADC tracks while it is high and holds on its fall |
 | trim0 to trim5 | input | static offset trim code, trim5 is the MSB, raising the code raises v(outp) - v(outn) |
 | ibias | input | 10 uA bias current sunk from the pin |
 | vcm | input | 0.9 V output common-mode reference |

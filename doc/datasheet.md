@@ -28,7 +28,7 @@ Each output update obeys (C2 + C3) Vout[n] = C2 Vout[n-1] + C1 Vin[n-1/2], with 
 | outp, outn | output | filter output around vcm, for up to 2 pF of ADC sampling capacitance a side |
 | clk | input | 10 MHz clock; low is phase 1 (sample and hold), high is phase 2 (transfer) |
 | reset | input | asynchronous, active high; rst follows it at once and is released at the third falling clk edge after reset falls |
-| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low. It rises with the clock generator's ph1, once phase 2's switches are open, 6.75 ns after clk falls at ss_cold (settling bench), and falls as clk rises, ahead of ph2. The ADC tracks while it is high and holds on its fall |
+| strobe | output | ADC sample strobe, high in phase 1 of every fourth cycle while rst is low. It rises with the clock generator's ph1, once phase 2's switches are open, 4.0 ns (ff_cold) to 6.8 ns (ss_hot) after clk falls (settling bench, clean-clone sign-off run on commit 05e1987), and falls as clk rises, ahead of ph2. The ADC tracks while it is high and holds on its fall |
 | trim0 to trim5 | input | static offset trim code, trim5 is the MSB; raising the code raises v(outp) - v(outn) |
 | ibias | input | 10 uA bias current sunk from the pin |
 | vcm | input | 0.9 V output common-mode reference |

@@ -55,7 +55,7 @@ The flow repairs timing at two corners at once, so setup is fixed at the slow co
 | strobe output delay | 0 ns before the falling clk edge |
 | clk rising to strobe | at most 1.5 ns |
 
-The ADC holds on the strobe's fall, which follows clk rising through the gate, and it must land before ph2 rises. The clk-to-strobe path is therefore bounded by the clock generator's least non-overlap (1.5 ns). The enable and ph1 paths to strobe are timed to the falling clk edge, where the gate opens; ph1 rises a few nanoseconds after clk falls, and the 10 ns input delay bounds it. Hold is not checked at strobe, because clk itself reaches it and the flow would otherwise add delay to the strobe.
+The ADC holds on the strobe's fall, which follows clk rising through the gate, and it must land before ph2 rises. The clk-to-strobe path is therefore bounded by the clock generator's least non-overlap (1.5 ns). The enable and ph1 paths to strobe are timed to the falling clk edge, where the gate opens; the strobe rises with ph1 4.0 to 6.8 ns after clk falls (settling bench at the five corners, sign-off run on commit 05e1987), and the 10 ns input delay on ph1 bounds that. Hold is not checked at strobe, because clk itself reaches it and the flow would otherwise add delay to the strobe.
 
 ## Flow bench
 
