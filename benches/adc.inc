@@ -3,9 +3,11 @@
 
 * Steps of at most 0.5 ns at the default tolerance, as in the startup bench. Even so the
 * gate-level counter that picks every fourth cycle slips in this transient, at most
-* strobes at ff_cold, where the same netlist alone counts right. The measurement
-* prints the slips (strobe_slips) and reads the samples wherever they fall; each strobe
-* still rises with ph1 and falls as clk rises, through the gate.
+* strobes at ff_cold. The control logic beside the extracted clock generator alone
+* slips the same way with 0.5 ns steps and counts right with 0.02 ns steps, so the
+* slips are the simulator's. The measurement prints them (strobe_slips) and reads the
+* samples wherever they fall; each strobe still rises with ph1 and falls as clk rises,
+* through the gate.
 
 * supplies and references
 vdd vdd 0 {vdd}

@@ -33,9 +33,10 @@ def adc_samples(time, adc, strobe, clk):
     """Times of the strobe's falls, the ADC's held differential sample after each, and
     the number of gaps between falls other than four clock periods.
 
-    Each fall must come with a rising clk crossing, as the gate makes it. The gate-level
-    counter that picks every fourth cycle slips now and then in these long whole-filter
-    transients, so a gap of another whole number of periods is counted, not refused."""
+    Each fall must come with a rising clk crossing, as the gate makes it. With the
+    bench's time steps the gate-level counter that picks every fourth cycle slips now
+    and then (benches/adc.inc), so a gap of another whole number of periods is counted,
+    not refused."""
     rising, _, level = clock_edges(time, clk)
     falls = crossings(time, strobe, level, rising=False)
     falls = falls[falls + HOLD_DELAY <= time[-1]]
