@@ -28,22 +28,25 @@ The OTA is a two-stage Miller amplifier with a nulling resistor. Its LVT PMOS in
 
 ## Results
 
-The whole-filter figures below come from the four drawn leaves (core, network, bias and clock generator), each extracted by Magic (capacitance only), and the control logic as synthesised on the kit's cells, without the wiring between the leaves. The stability, headroom and noise rows and the block rows are judged on schematics where the Netlist column says so, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit 0d07a1e, in a fresh clone with an empty HOME on 8 cores, which ended SIGNOFF PASS for all five configurations (ullsift, core, network, bias, clockgen). The Sign-off time section below gives its run time, which is over the budgets. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
+The whole-filter figures below come from the four drawn leaves (core, network, bias and clock generator), each extracted by Magic (capacitance only), and the control logic as synthesised on the kit's cells, without the wiring between the leaves. The stability, headroom and noise rows and the block rows are judged on schematics where the Netlist column says so, and the model rows on the model. Every figure comes from one run of `.ci/run` on commit 05e1987, in a fresh clone with an empty HOME on 8 cores shared with other simulations, which ended SIGNOFF PASS for all five configurations (ullsift, core, network, bias, clockgen). The Sign-off time section below gives its run time, which is over the budgets. Rows judged at every corner show the five locked corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 125 C), with passives high at ss and low at ff. doc/datasheet.md gives the same figures as least, typical and worst, with the main curves.
 
 | Figure | Limit | Netlist | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted leaves | -3.025 | -3.024 | -3.025 | -3.025 | -3.022 |
-| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted leaves | -0.021 | -0.025 | -0.019 | -0.019 | -0.040 |
-| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted leaves, gate-level logic | 0.0017 | 0.0220 | 0.0425 | 0.0006 | 0.0024 |
-| Supply rejection at 250 kHz (dB) | at least 46 | extracted leaves | 73.5 | 73.2 | 72.1 | 72.4 | 72.3 |
+| Gain at 500 kHz relative to DC (dB) | -3.35 to -2.65 | extracted leaves | -3.025 | -3.024 | -3.025 | -3.025 | -3.021 |
+| Gain at 500 kHz relative to DC from the samples of an ADC that keeps its last sample, and of one reset to vcm (dB) | -3.35 to -2.65 | extracted leaves, gate-level logic | -3.024, -3.025 | -3.025, -3.025 | -3.026, -3.025 | -3.025, -3.025 | -3.023, -3.023 |
+| DC gain (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted leaves | -0.021 | -0.025 | -0.020 | -0.019 | -0.040 |
+| DC gain from the samples of the same two ADCs (dB) | -0.25 to 0.25, at tt -0.1 to 0.1 | extracted leaves, gate-level logic | -0.022, -0.022 | -0.026, -0.026 | -0.020, -0.020 | -0.020, -0.020 | -0.041, -0.041 |
+| Settling error 40 ns into phase 2 (%) | at most 0.1 | extracted leaves, gate-level logic | 0.0018 | 0.0217 | 0.0432 | 0.0007 | 0.0024 |
+| Supply rejection at 250 kHz (dB) | at least 46 | extracted leaves | 73.7 | 73.3 | 72.1 | 72.5 | 72.3 |
 | Differential loop phase margin, core alone (deg) | at least 60 | extracted core | 78.3 | 79.4 | 90.3 | 77.0 | 72.5 |
 | Differential loop phase margin (deg) | at least 60 | schematic parts | 78.4 | 79.6 | 90.7 | 76.7 | 73.2 |
 | Common-mode loop phase margin (deg) | at least 45 | schematic parts | 104.0 | 108.5 | 111.6 | 100.0 | 98.7 |
 | Replica loop phase margin (deg) | at least 60 | schematic parts | 78.1 | 79.6 | 81.4 | 77.0 | 77.3 |
 | Start-up to within 20 mV after a 1 us ramp of vdd, vcm and ibias, reset not asserted (us) | at most 5 | extracted leaves, gate-level logic | 0.22 | 0.52 | 2.22 | 0.72 | 0.12 |
-| Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted leaves, gate-level logic | 3.13 | 2.50 | 1.45 | 3.65 | 2.51 |
-| Strobe fall ahead of ph2 (ns) | at least 1 | extracted leaves, gate-level logic | 4.67 | 6.19 | 5.96 | 3.75 | 4.62 |
-| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted leaves | -0.0028 | -0.0026 | -0.0034 | -0.0031 | -0.0041 |
+| Output common mode less vcm, last 1 us of start-up (mV) | -10 to 10 | extracted leaves, gate-level logic | 3.09 | 2.47 | 2.64 | 3.60 | 2.45 |
+| Strobe fall ahead of ph2 (ns) | at least 1 | extracted leaves, gate-level logic | 4.51 | 5.93 | 5.72 | 3.72 | 4.51 |
+| Strobe rise after ph2 has reached ground (ns) | at least 1 | extracted leaves, gate-level logic | 2.53 | 3.22 | 2.99 | 2.05 | 2.54 |
+| Model gain less transistor gain at 500 kHz (dB) | -0.2 to 0.2 | model, extracted leaves | -0.0028 | -0.0027 | -0.0032 | -0.0033 | -0.0041 |
 | Non-overlap time, least and most (ns) | 1.5 to 3.0 | extracted clock generator | 2.23 / 2.26 | 2.82 / 2.85 | 2.56 / 2.64 | 1.81 / 1.84 | 2.27 / 2.31 |
 | OTA input common mode vcmi (V) | 0.40 to 0.50 | extracted bias | 0.443 | 0.463 | 0.463 | 0.425 | 0.421 |
 | Smallest saturation margin, OTA and CMFB (mV) | at least 50 | schematic parts | 362 | 234 | 88 | 474 | 169 |
@@ -53,8 +56,8 @@ The whole-filter figures below come from the four drawn leaves (core, network, b
 | Figure | Limit | Netlist | Result | Where |
 |---|---|---|---|---|
 | Offset after trim | at most 0.5 mV | extracted leaves | 0.257 mV | tt, worst of 30 samples |
-| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted leaves | 0.389 mV | tt, worst of 30 samples |
-| Supply rejection, mismatch | at least 46 dB | extracted leaves | 53.2 dB | tt, worst of 5 samples |
+| Offset over temperature and supply with the 27 C code | at most 3 mV | extracted leaves | 0.385 mV | tt, worst of 30 samples |
+| Supply rejection, mismatch | at least 46 dB | extracted leaves | 60.8 dB | tt, worst of 5 samples |
 | Power | at most 3 mW | extracted leaves | 2.58 mW | tt |
 | DC gain, input common mode 0.8 and 1.0 V | -0.25 to 0.25 dB | extracted leaves | -0.020 dB | ss_cold |
 | Trim DAC worst step, mismatch | at most 0.25 LSB | schematic | 0.172 LSB | tt, worst of 30 samples |
@@ -62,9 +65,9 @@ The whole-filter figures below come from the four drawn leaves (core, network, b
 | Input-referred noise (stretch) | at most 150 uV | schematic parts | 229.5 uV, unmet | tt, estimate |
 | SFDR on the model (stretch) | at least 70 dB | model | 96.7 dB | tt |
 | Control logic bench failures, unknown outputs after reset | 0 | RTL and model | 0, 0 | Icarus |
-| Flow violations, slack at slow and fast with 5% derate | 0, at least 0 ns | routed logic | 0, 0.416 ns, 0.304 ns | OpenSTA |
+| Flow violations, slack at slow and fast with 5% derate | 0, at least 0 ns | routed logic | 0, 0.327 ns, 0.308 ns | OpenSTA |
 
-"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.7 mV of vcm at every corner, because the CMFB's replica drain is held at vcm and the replica is drawn with the second stage's finger width, so that what is left is the CMFB's own clocked part (doc/common_mode.md). That figure carries about 3 mV of numerical error at ss_cold (doc/signoff_time.md, Numerical accuracy). The worst settling update, 0.0425% at ss_cold, ends at +39 mV, so 17 uV reads as that share. The worst mismatch sample rejects the supply ripple by 53.2 dB, above the 46 dB limit but below the 56 dB design target. The mismatch samples are other draws than in earlier runs, because the network's subcircuit changed which device takes which draw (doc/failures.md). The noise estimate is out of reach of the stretch limit within the 3 mW power limit (doc/noise.md).
+"Schematic parts" are benches that instantiate ota, cmfb and trimdac as schematics, because they probe devices by name or cut the loop inside the core. The stability figures cover the rst, phase-1 and phase-2 networks at trim codes 0, 32 and 63, and the replica loop at code 32. The noise figure is an estimate from .noise on the phase-2 network plus kT/C. The outputs' common mode settles within 3.6 mV of vcm at every corner, because the CMFB's replica drain is held at vcm and the replica is drawn with the second stage's finger width, so that what is left is the CMFB's own clocked part (doc/common_mode.md). That figure carries about 3 mV of numerical error at ss_cold (doc/signoff_time.md, Numerical accuracy). The worst settling update, 0.0432% at ss_cold, is one that ends within 60 mV of zero, where a few microvolts count. The worst mismatch sample rejects the supply ripple by 60.8 dB (sample 2), above the 46 dB limit and the 56 dB design target. Sample 5 read 53.2 dB in the run on commit 0d07a1e and reads 65.6 dB here: the trim samples of the two runs give the same worst offsets (0.257 mV), so the draws are alike, and the sample's figure moved with the change of netlist (ph1's port and wire load), as this figure moves with the time steps (doc/failures.md, Supply rejection near the simulator's resolution). The mismatch samples are other draws than in runs before commit ac5249f, because the network's subcircuit changed which device takes which draw (doc/failures.md). The noise estimate is out of reach of the stretch limit within the 3 mW power limit (doc/noise.md).
 
 The block benches and the stability, headroom, settling and startup benches were run at seven crossings of process, supply, temperature and passives by `make crossings` on commit 0d07a1e, with every leaf extracted, and every row held (doc/crossings.md). The non-overlap time stays within 2.04 to 2.83 ns there, and the output common mode 0.6 to 3.6 mV above vcm, within its 5 mV design target (doc/common_mode.md). The trim procedure holds the drift limit at both ends of the trim range, whose span is 32.6 mV at the filter input on the extracted core (doc/trim_range.md, `make trim-range` on the circuit of commit 2deea64, whose core and trim DAC are unchanged since). The model's spectra at each corner and a trim run on the model for 1000 drawn offsets are in doc/model_spectra.md and doc/model_trim.md. signoff/pending lists every open row with its reason.
 
@@ -238,8 +241,9 @@ The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-mi
 | commit ac5249f (every leaf extracted; strobe_lead failed), 8 cores, idle machine | 38.3 minutes | 242.5 minutes |
 | commit 0d07a1e (every leaf extracted), 8 cores, idle machine | 35.5 minutes | 236.7 minutes |
 | commit 4f251e3 (the circuit of 0d07a1e), 8 cores, idle machine | 31.8 minutes | 207.0 minutes |
+| commit 05e1987 (the ADC benches added), 8 cores, beside up to eight other simulations for most of its first 50 minutes | 76.9 minutes | 510.4 minutes |
 
-The trim bench now measures a neighbour code only where it could read less, and the trim session and the response deck run at trtol=10, which reads the same figures as trtol=1 there. A looser tolerance everywhere was tried and not kept, because the settling, start-up and supply-rejection figures moved with it. With the leaves extracted, a Newton iteration of the whole filter costs 1.8 times what it did with the schematic leaves, and most of that is the leaves' wiring capacitors, whatever their size: the 1,010 below 0.1 fF, 0.5% of the wiring, cost 30% of a whole-filter transient. doc/signoff_time.md records each change, the trials, the figures at trtol=1 and that trace. The two-core run was not repeated on commits ac5249f or 0d07a1e.
+The trim bench now measures a neighbour code only where it could read less, and the trim session and the response deck run at trtol=10, which reads the same figures as trtol=1 there. A looser tolerance everywhere was tried and not kept, because the settling, start-up and supply-rejection figures moved with it. With the leaves extracted, a Newton iteration of the whole filter costs 1.8 times what it did with the schematic leaves, and most of that is the leaves' wiring capacitors, whatever their size: the 1,010 below 0.1 fF, 0.5% of the wiring, cost 30% of a whole-filter transient. doc/signoff_time.md records each change, the trials, the figures at trtol=1 and that trace. The two-core run was not repeated on commits ac5249f or 0d07a1e. The adc_keep and adc_reset benches of commit 6175611 add ten whole-filter runs of 6 us at steps of at most 0.5 ns; in the loaded run on commit 05e1987 they took 49.0 and 44.7 minutes against 52.1 for the settling bench, and every bench there took about twice its minutes on commit 0d07a1e, so that run's times say nothing of the budgets.
 
 ## Trim procedure
 

@@ -53,30 +53,37 @@ The figures below are judged at five corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 
 | Figure | Limit | Least | Typical | Worst | Unit | Netlist |
 |---|---|---|---|---|---|---|
 | gain at 500 kHz relative to DC, whole filter on transistors with the extracted core | at least -3.35, at most -2.65 | -3.025 | -3.025 | -3.025 | dB | extracted leaves |
-| after a -0.8 to +0.8 V differential input step and back, the worst over 12 updates each of \|v(40 ns after the phase-2 start) - v(end of that phase 2)\| / \|v(end of that phase 2)\| | at most 0.1 | 0.00063 | 0.00169 | 0.04254 | % | extracted leaves, gate-level logic |
-| magnitude of the input-referred offset after trim at 27 C, 30 mismatch samples | at most 0.5 | 0.0151 |  | 0.2569 | mV | extracted leaves |
-| largest input-referred offset magnitude over -40 to 125 C and 1.62 to 1.98 V with the 27 C trim code, 30 mismatch samples | at most 3 | 0.0315 |  | 0.3889 | mV | extracted leaves |
-| rejection of a 20 mVpp 250 kHz supply ripple at the differential output | at least 46 | 72.08 | 73.51 | 72.08 | dB | extracted leaves |
-| supply ripple rejection in each mismatch sample, 5 mismatch samples | at least 46 | 53.17 |  | 53.17 | dB | extracted leaves |
-| mean supply power with the clock running, bias current included | at most 3 | 2.58 | 2.58 | 2.58 | mW | extracted leaves |
+| after a -0.8 to +0.8 V differential input step and back, the worst over 12 updates each of \|v(40 ns after the phase-2 start) - v(end of that phase 2)\| / \|v(end of that phase 2)\| | at most 0.1 | 0.00072 | 0.00183 | 0.04323 | % | extracted leaves, gate-level logic |
+| magnitude of the input-referred offset after trim at 27 C, 30 mismatch samples | at most 0.5 | 0.0127 |  | 0.2569 | mV | extracted leaves |
+| largest input-referred offset magnitude over -40 to 125 C and 1.62 to 1.98 V with the 27 C trim code, 30 mismatch samples | at most 3 | 0.0368 |  | 0.3853 | mV | extracted leaves |
+| rejection of a 20 mVpp 250 kHz supply ripple at the differential output | at least 46 | 72.14 | 73.66 | 72.14 | dB | extracted leaves |
+| supply ripple rejection in each mismatch sample, 5 mismatch samples | at least 46 | 60.76 |  | 60.76 | dB | extracted leaves |
+| mean supply power with the clock running, bias current included | at most 3 | 2.581 | 2.581 | 2.581 | mW | extracted leaves |
 | model gain at 500 kHz less the transistor gain at 500 kHz, model parameters from this corner's block runs | at least -0.2, at most 0.2 | -0.0041 | -0.0028 | -0.0041 | dB | model and extracted leaves |
-| DC gain of the whole filter from +0.2 and -0.2 V differential DC levels; a negative (inverting) gain prints no figure | at least -0.1, at most 0.1 | -0.0209 | -0.0209 | -0.0209 | dB | extracted leaves |
-| DC gain of the whole filter at every corner; a negative gain prints no figure | at least -0.25, at most 0.25 | -0.0403 | -0.0209 | -0.0403 | dB | extracted leaves |
+| DC gain of the whole filter from +0.2 and -0.2 V differential DC levels; a negative (inverting) gain prints no figure | at least -0.1, at most 0.1 | -0.0208 | -0.0208 | -0.0208 | dB | extracted leaves |
+| DC gain of the whole filter at every corner; a negative gain prints no figure | at least -0.25, at most 0.25 | -0.0403 | -0.0208 | -0.0403 | dB | extracted leaves |
 | differential loop phase margin, worse of the two phase configurations, 2 pF load per side | at least 60 | 73.22 | 78.42 | 73.22 | deg | schematic parts |
 | common-mode feedback loop phase margin | at least 45 | 98.72 | 104 | 98.72 | deg | schematic parts |
-| time from the supply ramp's end until both outputs stay within 20 mV of the common-mode reference, from an all-zero state, after a 1 us ramp of vdd, vcm and the bias current together, with reset not asserted | at most 5 | 0.118 | 0.219 | 2.219 | us | extracted leaves, gate-level logic |
+| time from the supply ramp's end until both outputs stay within 20 mV of the common-mode reference, from an all-zero state, after a 1 us ramp of vdd, vcm and the bias current together, with reset not asserted | at most 5 | 0.119 | 0.218 | 2.219 | us | extracted leaves, gate-level logic |
 | failed checks of the control logic's self-checking bench | at most 0 | 0 | 0 | 0 |  | RTL and model (Icarus) |
 | outputs unknown after reset | at most 0 | 0 | 0 | 0 |  | RTL and model (Icarus) |
 | routing and DRC violations after the flow | at most 0 | 0 | 0 | 0 |  | routed logic (OpenSTA) |
-| worst setup or hold slack at the slow corner | at least 0 | 0.416 | 0.416 | 0.416 | ns | routed logic (OpenSTA) |
-| worst setup or hold slack at the fast corner | at least 0 | 0.3039 | 0.3039 | 0.3039 | ns | routed logic (OpenSTA) |
+| worst setup or hold slack at the slow corner | at least 0 | 0.3272 | 0.3272 | 0.3272 | ns | routed logic (OpenSTA) |
+| worst setup or hold slack at the fast corner | at least 0 | 0.3075 | 0.3075 | 0.3075 | ns | routed logic (OpenSTA) |
 | SFDR for a 1.6 Vpp tone of 41 cycles in 4096 samples at 100.1 kHz (stretch) | at least 70 | 96.67 | 96.67 | 96.67 | dB | model and extracted leaves |
 | input-referred noise estimated from .noise plus kT/C (stretch) | at most 150 | 229.5 | 229.5 | 229.5 | uV | schematic parts, estimate |
 | worst on-resistance of a vcmi-level transmission gate from 0.4 to 0.5 V | at most 300 | 56.34 | 123.1 | 245.9 | Ohm | schematic |
 | worst on-resistance of the bootstrapped switch from 0.4 to 1.4 V | at most 400 | 50.54 | 97.67 | 158.6 | Ohm | schematic |
 | shortest gap between the phase-1 and phase-2 families at vdd/2 | at least 1.5 | 1.81 | 2.225 | 1.81 | ns | extracted clock generator |
 | longest gap between the phase-1 and phase-2 families at vdd/2 | at most 3 | 1.837 | 2.26 | 2.848 | ns | extracted clock generator |
-| time from the ADC strobe's fall at vdd/2 to ph2 leaving ground (50 mV), worst of ten strobes, control logic as synthesised on the kit's cells | at least 1 | 3.747 | 4.674 | 3.747 | ns | extracted leaves, gate-level logic |
+| gain at 500 kHz relative to DC read from the held samples of an ADC that keeps its previous sample between strobes, its 2 pF a side switched in through 100 Ohm while the strobe is high | at least -3.35, at most -2.65 | -3.026 | -3.024 | -3.026 | dB | extracted leaves, gate-level logic |
+| DC gain from +0.3 and -0.3 V differential DC levels read from the held samples of an ADC that keeps its previous sample between strobes | at least -0.1, at most 0.1 | -0.0219 | -0.0219 | -0.0219 | dB | extracted leaves, gate-level logic |
+| DC gain at every corner read from the held samples of an ADC that keeps its previous sample between strobes | at least -0.25, at most 0.25 | -0.0414 | -0.0219 | -0.0414 | dB | extracted leaves, gate-level logic |
+| gain at 500 kHz relative to DC read from the held samples of an ADC reset to vcm between strobes, its 2 pF a side switched in through 100 Ohm while the strobe is high | at least -3.35, at most -2.65 | -3.025 | -3.025 | -3.025 | dB | extracted leaves, gate-level logic |
+| DC gain from +0.3 and -0.3 V differential DC levels read from the held samples of an ADC reset to vcm between strobes | at least -0.1, at most 0.1 | -0.0218 | -0.0218 | -0.0218 | dB | extracted leaves, gate-level logic |
+| DC gain at every corner read from the held samples of an ADC reset to vcm between strobes | at least -0.25, at most 0.25 | -0.0413 | -0.0218 | -0.0413 | dB | extracted leaves, gate-level logic |
+| time from the ADC strobe's fall at vdd/2 to ph2 leaving ground (50 mV), worst of ten strobes, control logic as synthesised on the kit's cells | at least 1 | 3.72 | 4.507 | 3.72 | ns | extracted leaves, gate-level logic |
+| time from ph2 reaching ground (50 mV) to the ADC strobe's rise at vdd/2, worst of ten strobes, control logic as synthesised on the kit's cells | at least 1 | 2.05 | 2.527 | 2.05 | ns | extracted leaves, gate-level logic |
 | lead of the early phases' falling edges over the late phases' | at least 0.3 | 0.7129 | 0.8924 | 0.7129 | ns | extracted clock generator |
 | width of phase 2 with a 10 MHz 50% clock | at least 45 | 45.64 | 46.67 | 45.64 | ns | extracted clock generator |
 | OTA input common mode with the switched-capacitor load | at least 0.4, at most 0.5 | 0.4208 | 0.4428 | 0.4208 | V | extracted bias, schematic trim DAC |
@@ -85,13 +92,13 @@ The figures below are judged at five corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 
 | worst trim DAC step against its mean step in each mismatch sample, 30 mismatch samples | at most 0.25 | 0.01914 |  | 0.1716 | LSB | schematic |
 | trim span at the filter input from code 0 to code 63, twice the DAC's differential current span over the gm of one input device | at least 30 | 31.85 | 32.38 | 31.85 | mV | schematic |
 | largest change of idac over the input pair's gm from 27 C, over -40 to 125 C | at most 10 | 1.074 | 1.334 | 3.306 | % | schematic |
-| DC gain of the whole filter with the input common mode at 0.8 and 1.0 V | at least -0.25, at most 0.25 | -0.0195 |  | -0.0195 | dB | extracted leaves |
+| DC gain of the whole filter with the input common mode at 0.8 and 1.0 V | at least -0.25, at most 0.25 | -0.0196 |  | -0.0196 | dB | extracted leaves |
 | gain at 500 kHz relative to DC with the input common mode at 0.8 and 1.0 V | at least -3.35, at most -2.65 | -3.025 |  | -3.025 | dB | extracted leaves |
-| mean of the held outputs' common mode less vcm over the last 1 us of the startup bench | at least -10, at most 10 | 1.449 | 3.132 | 3.653 | mV | extracted leaves, gate-level logic |
+| mean of the held outputs' common mode less vcm over the last 1 us of the startup bench | at least -10, at most 10 | 2.448 | 3.087 | 3.599 | mV | extracted leaves, gate-level logic |
 | phase margin of the loop that holds the CMFB replica's drain at vcm, worst of the rst, phase-1 and phase-2 networks at code 32 | at least 60 | 77.04 | 78.13 | 77.04 | deg | schematic parts |
 | smallest VDS - VDSAT over the saturated devices of the OTA and CMFB, phase-1 hold at codes 0, 32 and 63 | at least 50 | 88.39 | 362.3 | 88.39 | mV | schematic parts |
 
-The table is generated by tools/datasheet_table.py from the values of the sign-off run of .ci/run on commit 0d07a1e. Least and worst are taken over the five corners and, where the row names them, the mismatch samples, and worst is the value nearest the limit. Typical is the nominal tt run.
+The table is generated by tools/datasheet_table.py from the values of the sign-off run of .ci/run on commit 05e1987. Least and worst are taken over the five corners and, where the row names them, the mismatch samples, and worst is the value nearest the limit. Typical is the nominal tt run.
 <!-- figures end -->
 
 Every whole-filter figure comes from ngspice with the four drawn leaves (core, network, bias, clock generator) extracted by Magic (capacitance only) and the control logic as synthesised on the kit's cells, without the wiring between them. "Schematic parts" are benches that instantiate the OTA, CMFB and trim DAC as schematics because they probe devices by name or cut a loop inside the core. The model figures come from the real-number model with the parameters that its characteriser measured at the same corner on the extracted leaves. The noise figure is an estimate from .noise on the phase-2 network plus kT/C, because ngspice has no periodic noise analysis.
@@ -169,8 +176,8 @@ The macro is not assembled yet. The control logic's routed block holds 195 um2 o
 
 ## Limitations
 
-- Start-up at ss_cold takes 2.22 us of the 5 us allowed, counted from the end of a 1 us ramp of vdd, vcm and the bias current together, with reset not asserted, so much of the start-up takes place inside the ramp. The outputs' common mode settles 1.5 to 3.7 mV above vcm at every corner, which is the CMFB's clocked part (doc/common_mode.md), with about 3 mV of numerical error at ss_cold (doc/signoff_time.md).
-- The worst of 5 mismatch samples rejects supply ripple by 53.2 dB, above the 46 dB limit.
+- Start-up at ss_cold takes 2.22 us of the 5 us allowed, counted from the end of a 1 us ramp of vdd, vcm and the bias current together, with reset not asserted, so much of the start-up takes place inside the ramp. The outputs' common mode settles 2.4 to 3.6 mV above vcm at every corner (sign-off run on commit 05e1987), which is the CMFB's clocked part (doc/common_mode.md), with about 3 mV of numerical error at ss_cold (doc/signoff_time.md).
+- The worst of 5 mismatch samples rejects supply ripple by 60.8 dB in the sign-off run on commit 05e1987, above the 46 dB limit; the same draws gave 53.2 dB on commit 0d07a1e, and the binding sample's figure has moved by 11 dB with the psrr bench's step cap alone (doc/failures.md).
 - The input-referred noise estimate is 229.5 uV at tt, above the 150 uV stretch limit, which is out of reach within 3.0 mW (doc/noise.md).
 - Every analog block is drawn and simulated extracted, but the macro is not assembled: the wiring between the leaves is not extracted, and the control logic is simulated as the synthesised netlist without wiring.
 - The model has no charge injection, noise or switch distortion.
