@@ -118,4 +118,4 @@ The gains and the trim offsets are as close to the tight setting at trtol=10 as 
 
 ## The ADC benches
 
-Commit 6175611 adds the adc_keep and adc_reset benches: the whole filter with each output's 2 pF switched in by the strobe, 6 us a run at steps of at most 0.5 ns (benches/adc.inc), at the five corners. Their record was cut from the 10.1 us of the first version by reading the second DC level and the tone together on the same samples. Steps of 2 ns, which cost about 35% less, let the gate-level counter slip at ff_hot and ss_hot (doc/failures.md). In the clean-clone run on commit 05e1987, which ran beside up to eight other simulations, the two benches took 49.0 and 44.7 minutes, the settling bench 52.1, and every bench about twice its minutes on commit 0d07a1e, so that run's 76.9 minutes and 510.4 CPU-minutes do not measure the budgets.
+Commit 6175611 adds the adc_keep and adc_reset benches: the whole filter with each output's 2 pF switched in by the strobe, 6 us a run at steps of at most 0.5 ns (benches/adc.inc), at the five corners. Their record was cut from the 10.1 us of the first version by reading the second DC level and the tone together on the same samples. Steps of 2 ns, which took about a quarter less time in a 2.1 us trial at ff_hot, let the gate-level counter slip at ff_hot and ss_hot (doc/failures.md). In the clean-clone run on commit 05e1987, which ran beside up to eight other simulations, the two benches took 49.0 and 44.7 minutes, the settling bench 52.1, and every bench about twice its minutes on commit 0d07a1e, so that run's 76.9 minutes and 510.4 CPU-minutes do not measure the budgets.
