@@ -158,6 +158,6 @@ Moving the switches and arrays into the network subcircuit changed which device 
 With the network drawn, the strobe_lead row failed at ff_cold with 0.944 ns (at least 1 ns) in the first sign-off run with every leaf extracted (`.ci/run` on commit ac5249f). The row reads ph2 leaving ground at 50 mV, and ph2 crossed it about 2 ns early on the phase-1 edge: in the met4 band under the array ph1eb ran beside ph2 for the full width of the leaf, 30 fF of coupling, and ph1eb rises as phase 1 ends. Both clock families and rst now run in their own groups in the band and in the vertical lines, with vss, vcmi and vdd between the families in the band and the static rst pair between them in the vertical lines, so that no clock lies beside a line that moves while it must hold. The ph1eb to ph2 coupling fell to 0.4 fF, and at ff_cold the lead reads 3.75 ns and the settling error 0.0006% (`signoff sim ... settling --corner ff_cold` on commit 0d07a1e).
 
 ## The ADC strobe rose inside phase 2
-The strobe was enable and clk low, so it rose with clk's fall at the pin, while the clock generator still held phase 2: in runs with every leaf extracted it crossed vdd/2 1.2 ns (ff_cold) to 2.25 ns (ss_cold) before ph2 fell through vdd/2. An ADC that tracks while the strobe is high then shares its 2 pF with the outputs while C1 and C3 are still on the summing nodes, and C3 leaves with part of that charge. The whole-filter benches hid it, because each loads the outputs with a static 2 pF. The adc_keep and adc_reset benches switch 2 pF a side onto the outputs through 100 Ohm while the strobe is high, for an ADC that keeps its last sample and for one reset to vcm in each phase 2, and read the gain from the ADC's own samples. On the circuit of commit 79e3d83 (`signoff sim` at each corner; tt and ss_hot with the deck at trtol=10, the others at the default tolerance) the keeping ADC read -3.47, -3.40, -3.41, -3.45 and -3.40 dB at 500 kHz relative to DC (tt, ss_hot, ss_cold, ff_cold, ff_hot; limit -3.35 to -2.65 dB), and the resetting ADC a DC gain of -0.65, -0.55, -0.58, -0.66 and -0.58 dB (limit -0.25 to 0.25 dB). rtl/ctrl.sv now gates the strobe with the clock generator's ph1 as well, which rises only after the gap that follows ph2's fall, so the strobe rises 3.0 ns after ph2 has reached ground at ss_cold (row strobe_lag) and still falls as clk rises. With that change the keeping ADC reads -3.0248 dB at tt, -3.0245 dB at ff_cold and -3.0227 dB at ff_hot (`signoff sim`, adc_keep), against -3.025, -3.025 and -3.022 dB from the static load.
+The strobe was enable and clk low, so it rose with clk's fall at the pin, while the clock generator still held phase 2: in runs with every leaf extracted it crossed vdd/2 1.2 ns (ff_cold) to 2.25 ns (ss_cold) before ph2 fell through vdd/2. An ADC that tracks while the strobe is high then shares its 2 pF with the outputs while C1 and C3 are still on the summing nodes, and C3 leaves with part of that charge. The whole-filter benches hid it, because each loads the outputs with a static 2 pF. The adc_keep and adc_reset benches switch 2 pF a side onto the outputs through 100 Ohm while the strobe is high, for an ADC that keeps its last sample and for one reset to vcm in each phase 2, and read the gain from the ADC's own samples. On the circuit of commit 79e3d83 (`signoff sim` at each corner; tt and ss_hot with the deck at trtol=10, the others at the default tolerance) the keeping ADC read -3.47, -3.40, -3.41, -3.45 and -3.40 dB at 500 kHz relative to DC (tt, ss_hot, ss_cold, ff_cold, ff_hot; limit -3.35 to -2.65 dB), and the resetting ADC a DC gain of -0.65, -0.55, -0.58, -0.66 and -0.58 dB (limit -0.25 to 0.25 dB). rtl/ctrl.sv now gates the strobe with the clock generator's ph1 as well, which rises only after the gap that follows ph2's fall, so the strobe rises 3.0 ns after ph2 has reached ground at ss_cold (row strobe_lag) and still falls as clk rises. With that change the keeping ADC reads -3.0248 dB at tt, -3.0245 dB at ff_cold and -3.0227 dB at ff_hot (`signoff sim`, adc_keep), against -3.025, -3.025 and -3.022 dB from the static load, and in the clean-clone sign-off run on commit 05e1987 both ADCs read -3.0227 to -3.0255 dB and a DC gain of -0.020 to -0.041 dB at the five corners.
 
 The gate-level counter that picks every fourth cycle does not keep count in these whole-filter transients at every corner: at ff_cold most strobes come 200 or 300 ns apart in place of 400 ns (9 and 11 of 14 gaps on the circuits before and after the change), and with 2 ns steps it slipped at ff_hot and ss_hot as well, where a rst flop toggled on a rising clk edge. The same netlist alone at ff_cold, with an ideal ph1, counts right with steps of 0.5 and 0.02 ns. Beside the extracted clock generator alone it slips the same way with 0.5 ns steps (gaps of 100 to 300 ns from 0.52 us on) and counts right with 0.02 ns steps over 3 us, so the slips come from the simulator's steps at the clock edges, not from the circuit. The startup and settling benches run the same netlist with 0.5 and 0.25 ns steps and were not checked for slips. The ADC benches print the count (strobe_slips) and read the samples where they fall; a strobe that is not at a rising clk edge fails the measurement.
