@@ -242,8 +242,9 @@ The sign-off must fit a machine of two cores, so `.ci/run` is held to 140 CPU-mi
 | commit 0d07a1e (every leaf extracted), 8 cores, idle machine | 35.5 minutes | 236.7 minutes |
 | commit 4f251e3 (the circuit of 0d07a1e), 8 cores, idle machine | 31.8 minutes | 207.0 minutes |
 | commit 05e1987 (the ADC benches added), 8 cores, beside up to eight other simulations for most of its first 50 minutes | 76.9 minutes | 510.4 minutes |
+| commit 689350c (the circuit of 05e1987), 8 cores, idle machine | 75.4 minutes | 508.8 minutes |
 
-The trim bench now measures a neighbour code only where it could read less, and the trim session and the response deck run at trtol=10, which reads the same figures as trtol=1 there. A looser tolerance everywhere was tried and not kept, because the settling, start-up and supply-rejection figures moved with it. With the leaves extracted, a Newton iteration of the whole filter costs 1.8 times what it did with the schematic leaves, and most of that is the leaves' wiring capacitors, whatever their size: the 1,010 below 0.1 fF, 0.5% of the wiring, cost 30% of a whole-filter transient. doc/signoff_time.md records each change, the trials, the figures at trtol=1 and that trace. The two-core run was not repeated on commits ac5249f or 0d07a1e. The adc_keep and adc_reset benches of commit 6175611 add ten whole-filter runs of 6 us at steps of at most 0.5 ns; in the loaded run on commit 05e1987 they took 49.0 and 44.7 minutes against 52.1 for the settling bench, and every bench there took about twice its minutes on commit 0d07a1e, so that run's times say nothing of the budgets.
+The trim bench now measures a neighbour code only where it could read less, and the trim session and the response deck run at trtol=10, which reads the same figures as trtol=1 there. A looser tolerance everywhere was tried and not kept, because the settling, start-up and supply-rejection figures moved with it. With the leaves extracted, a Newton iteration of the whole filter costs 1.8 times what it did with the schematic leaves, and most of that is the leaves' wiring capacitors, whatever their size: the 1,010 below 0.1 fF, 0.5% of the wiring, cost 30% of a whole-filter transient. doc/signoff_time.md records each change, the trials, the figures at trtol=1 and that trace. The two-core run was not repeated on commits ac5249f or 0d07a1e. The adc_keep and adc_reset benches of commit 6175611 add ten whole-filter runs of 6 us at steps of at most 0.5 ns; in the idle run on commit 689350c they took 47.3 and 48.7 minutes against 47.6 for the settling bench. Every bench of that run took about twice its minutes on commit 0d07a1e, the trim bench 91.6 against 50.5 and the trim DAC's schematic bench, which holds neither ph1 nor the control logic, 21.3 minutes, which points at the machine rather than the netlist; no run has separated the two.
 
 ## Trim procedure
 

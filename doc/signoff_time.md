@@ -32,6 +32,7 @@ The minutes on f531d9b are those of its two-core run as Ullsift architecture rec
 | commit 0d07a1e (every leaf extracted), 8 cores, idle machine | 35.5 minutes | 236.7 minutes |
 | commit 4f251e3 (the circuit of 0d07a1e), 8 cores, idle machine | 31.8 minutes | 207.0 minutes |
 | commit 05e1987 (the ADC benches added), 8 cores, beside up to eight other simulations for most of its first 50 minutes | 76.9 minutes | 510.4 minutes |
+| commit 689350c (the circuit of 05e1987), 8 cores, idle machine | 75.4 minutes | 508.8 minutes |
 
 The CPU time is the user and system time of .ci/run and every process under it, as bash's `times` and GNU time report it. The two-core run is within its budgets of 75 minutes and 140 CPU-minutes, and the 8-core run within its 25 minutes. On 8 cores, where eight single-threaded simulations share the machine's caches and memory, the same runs took 147.3 CPU-minutes, over the 140 of the budget. The longest single run is the model bench at ff_cold, 5.5 minutes on the loaded 8-core run. The replica loop added to the stability bench on commit c01522e raises that bench from 2.2 to 3.1 minutes, in a clean-clone run on four cores beside two other simulations that took 41.7 minutes and 153.9 CPU-minutes. On commit a037109 the 8-core run on an idle machine took 23.8 minutes and 151.8 CPU-minutes. The two-core run was not repeated on either commit. Commit 2deea64 sizes the OTA for noise and redraws the core. Its two-core run took 77.0 minutes and 151.4 CPU-minutes, over the budgets of 75 minutes and 140 CPU-minutes, while `make crossings`, `make trim-range` and the seeded-noise check ran on the other cores for its first half hour. Its benches took 148.4 minutes in sum against 136.8 on commit 57b46a2, most of it in the trim (43.0 against 38.8), model (20.9 against 18.7) and startup (18.2 against 16.7) benches. The 8-core run of the same circuit on an idle machine (commit 99c7da8) took 26.6 minutes and 174.0 CPU-minutes, against 23.8 minutes and 151.8 CPU-minutes on commit a037109, so the larger extracted OTA costs time on its own, and the sign-off misses all three budgets. No record has been shortened for it yet. The extracted core has 534 devices and 1,364 capacitors against 516 and 1,356 on commit a037109, and the response and settling transients at tt keep the same number of time points (12,982 and 23,175 against 12,927 and 23,167), so the extra time lies in the work per time point, in Newton iterations or rejected steps, which were not counted.
 
@@ -118,4 +119,4 @@ The gains and the trim offsets are as close to the tight setting at trtol=10 as 
 
 ## The ADC benches
 
-Commit 6175611 adds the adc_keep and adc_reset benches: the whole filter with each output's 2 pF switched in by the strobe, 6 us a run at steps of at most 0.5 ns (benches/adc.inc), at the five corners. Their record was cut from the 10.1 us of the first version by reading the second DC level and the tone together on the same samples. Steps of 2 ns, which took about a quarter less time in a 2.1 us trial at ff_hot, let the gate-level counter slip at ff_hot and ss_hot (doc/failures.md). In the clean-clone run on commit 05e1987, which ran beside up to eight other simulations, the two benches took 49.0 and 44.7 minutes, the settling bench 52.1, and every bench about twice its minutes on commit 0d07a1e, so that run's 76.9 minutes and 510.4 CPU-minutes do not measure the budgets.
+Commit 6175611 adds the adc_keep and adc_reset benches: the whole filter with each output's 2 pF switched in by the strobe, 6 us a run at steps of at most 0.5 ns (benches/adc.inc), at the five corners. Their record was cut from the 10.1 us of the first version by reading the second DC level and the tone together on the same samples. Steps of 2 ns, which took about a quarter less time in a 2.1 us trial at ff_hot, let the gate-level counter slip at ff_hot and ss_hot (doc/failures.md). In the clean-clone run on commit 05e1987, which ran beside up to eight other simulations, the two benches took 49.0 and 44.7 minutes, the settling bench 52.1. The run on commit 689350c, on an idle machine, took nearly as long, 75.4 minutes and 508.8 CPU-minutes, with the two benches at 47.3 and 48.7 minutes. Every bench took about twice its minutes on commit 0d07a1e there too, among them the trim DAC's schematic bench (21.3 minutes for 35 runs), which holds neither ph1 nor the control logic. That points at the machine rather than the netlist, but no run has separated the two.
