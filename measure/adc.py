@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from measure.waveform import (CLOCK_PERIOD, MeasureError, clock_edges, crossings, final_level, read_record,
-                              require_span, run_folder)
+                              require_span, run_folder, scan_pole)
 
 DC_LEVEL = 0.3
 STEP = 2e-6
@@ -68,10 +68,8 @@ def level_and_tone(times, values, frequency):
     As in final_level, the decay's pole is found by a coarse and then a fine scan, so a
     sampled loop whose pole the ADC's charge has moved still reads right."""
     steps = np.rint((times - times[0]) / CLOCK_PERIOD)
-    error = lambda pole: tone_fit(steps, times, values, pole, frequency)[1]
-    coarse = min(np.arange(0.30, 0.951, 0.002), key=error)
-    fine = min(np.arange(coarse - 0.002, coarse + 0.002, 1e-5), key=error)
-    coefficients, _ = tone_fit(steps, times, values, fine, frequency)
+    pole = scan_pole(lambda pole: tone_fit(steps, times, values, pole, frequency)[1])
+    coefficients, _ = tone_fit(steps, times, values, pole, frequency)
     return float(coefficients[0]), float(np.hypot(coefficients[2], coefficients[3]))
 
 

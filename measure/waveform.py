@@ -157,9 +157,13 @@ def final_level(times, values):
     if len(values) < 4:
         raise MeasureError(f"{len(values)} held samples to fit a level, need at least 4")
     steps = np.rint((times - times[0]) / CLOCK_PERIOD)
-    coarse = min(np.arange(0.30, 0.951, 0.002), key=lambda pole: level_and_error(steps, values, pole)[1])
-    fine = min(np.arange(coarse - 0.002, coarse + 0.002, 1e-5), key=lambda pole: level_and_error(steps, values, pole)[1])
-    return level_and_error(steps, values, fine)[0]
+    return level_and_error(steps, values, scan_pole(lambda pole: level_and_error(steps, values, pole)[1]))[0]
+
+
+def scan_pole(error):
+    """Decay pole with the least fit error, by a coarse and then a fine scan."""
+    coarse = min(np.arange(0.30, 0.951, 0.002), key=error)
+    return min(np.arange(coarse - 0.002, coarse + 0.002, 1e-5), key=error)
 
 
 def tone_amplitude_after_decay(times, values, frequency, pole=FILTER_POLE):
